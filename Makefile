@@ -3,8 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/doupatch.sim
 PLOTS := doc/plots
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test unit signoff gnuplot pytest clean
+.PHONY: typ test unit signoff layout gnuplot pytest clean
 
 typ: gnuplot
 	$(SIGNOFF) sim signoff/doupatch.toml startup --corner tt
@@ -15,10 +17,21 @@ typ: gnuplot
 
 test: unit signoff
 
+# every script writes build/layout/CELL.gds; rebuilt each time, so a patched
+# script in a fault copy always reaches its layout
+layout:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUTS); do \
+	  echo "== layout $$cell"; rm -f build/layout/$$cell.gds; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1) \
+	    || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { echo "no build/layout/$$cell.gds"; tail -20 build/layout/$$cell.log; exit 1; }; \
+	 done
+
 unit: pytest
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
