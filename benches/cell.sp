@@ -12,8 +12,7 @@ cmem m vref 22p
 rmem m vref 1g
 rleak m vref 1e15
 
-* trapezoidal steps fail where the loop recovers from the edge, because the
-* noisy res_xhigh_po body stops wild newton iterations with a sqrt error
+* trapezoidal steps ring where the loop recovers from the command edge
 .options method=gear
 
 .control

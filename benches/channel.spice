@@ -5,9 +5,8 @@
 
 xdut vdd 0 in vcl vref rng out doupatch
 
-* ngspice's first newton iterate swings the range network by kilovolts, where
-* the noisy res_xhigh_po body stops with a sqrt error, so the operating point
-* comes from damped source stepping alone
+* plain newton lands the floating range network on false operating points
+* kilovolts away, so the operating point comes from damped source stepping
 .options noopiter gminsteps=0 nodedamping
 
 * source impedances

@@ -8,11 +8,6 @@ doupatch start-up after a fast and a slow supply ramp
 vsup vsup 0 dc 0 pwl(0 0 {tramp} {vdd})
 vcls vcls 0 {vref}
 
-* steps of more than 50 ns fail where the tia leaves saturation after a 1 us
-* ramp, because the noisy res_xhigh_po body stops wild newton iterations
-* with a sqrt error
-.options method=gear
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -22,12 +17,14 @@ set pass = 0
 repeat 2
   if $pass = 0
     save vdd out @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
-    tran 0.5u 0.65m 0 50n
+    * steps over 100 ns let one newton iterate put in at volts above vdd, where
+    * the res_xhigh_po bodies run away to kilovolts and stay there
+    tran 0.5u 0.65m 0 100n
   else
     alterparam tramp=1m
     reset
     save vdd out @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
-    tran 1u 1.65m 0 200n
+    tran 1u 1.65m 0 100n
   end
   wrdata startup_{$ramp}.txt v(vdd) v(out)
 

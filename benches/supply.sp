@@ -6,15 +6,12 @@ doupatch idle supply current
 vsup vsup 0 dc 0 pwl(0 0 1u {vdd})
 vcls vcls 0 {vref}
 
-* steps of more than 50 ns fail where the tia leaves saturation after a 1 us
-* ramp, because the noisy res_xhigh_po body stops wild newton iterations
-* with a sqrt error
-.options method=gear
-
 .control
 set num_threads=1
 save i(vsup) out @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 0.5u 200u 0 50n
+* steps over 100 ns let one newton iterate put in at volts above vdd, where
+* the res_xhigh_po bodies run away to kilovolts and stay there
+tran 0.5u 200u 0 100n
 
 let last = length(time) - 1
 let outend = v(out)[last]
