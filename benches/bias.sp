@@ -1,118 +1,120 @@
-doupatch input bias current with the unselected range's leakage
+doupatch input bias current from the port currents of range_network and tia_opamp
 
-.include $ROOT/benches/channel.spice
-vsup vsup 0 {vdd}
-vcls vcls 0 {vref}
 .csparam vddc = {vdd}
+.csparam vrefc = {vref}
 
-* source stepping does not converge at reltol 1e-6 here, so 1e-5; the 10 pA
-* injection check of this choice has not been completed
-.options gmin=1e-15 reltol=1e-5 vntol=1e-9 abstol=1e-16
+* leakage at the pa level needs gmin well below its default
+.options gmin=1e-15 abstol=1e-16 reltol=1e-6 vntol=1e-9
 
-* cell current that drives tia_out over its swing
-iin 0 in dc 0
+* range network with in held at vclamp and out across the tia swing
+vsupb vsupb 0 {vdd}
+rsupb vsupb bvdd 1
+vinb bin 0 dc {vref}
+voutb bout 0 dc {vref}
+vrngb brngs 0 dc 0
+rrngb brngs brng 1k
+xrange bvdd 0 bin bout brng range_network
+
+* tia_opamp as a follower at the same vclamp, inn on its own probe
+vsupt vsupt 0 {vdd}
+rsupt vsupt vddt 1
+ibias ibias 0 10u
+vinp inp 0 dc {vref}
+vinn tout inn dc 0
+ctl tout 0 5p
+xtia vddt 0 inp inn tout ibias tia_opamp
 
 .control
 set num_threads=1
-save in vcl xdut.tia_out xdut.xrange.fb10 xdut.xrange.fb1
-
+let vd = vddc
+set vd = "$&vd"
+set dv = 0.025
 set worst = 0
-set dead = 0
-set rng = 0
-repeat 2
-  let vr = $rng*vddc
-  alter vrngs dc = vr
+set alive = 1
 
-  * resistance of the selected range from a 0.5 V step of tia_out at vdd/2
-  let vmid = vddc/2
-  alter vcls dc = vmid
-  alter iin dc = 0
-  op
-  let dsel = (1 - $rng)*(v(xdut.xrange.fb10) - v(in)) + $rng*(v(xdut.xrange.fb1) - v(in))
-  set d0 = "$&dsel"
-  let iprobe = 0.5/(10e6*(1 - 0.9*$rng))
-  set iprobe = "$&iprobe"
-  alter iin dc = $iprobe
-  op
-  let dsel = (1 - $rng)*(v(xdut.xrange.fb10) - v(in)) + $rng*(v(xdut.xrange.fb1) - v(in))
-  let rsel = ($d0 - dsel)/$iprobe
-  set r$rng = "$&rsel"
-  let rng_next = 1 - $rng
-  set rng = "$&rng_next"
-end
-echo "r10 $r0 r1 $r1"
-
-* quiet bias at each vclamp, plus the change of the unselected range's current
-* with a cell current that puts tia_out at each end of its swing
-set rng = 0
-repeat 2
-  let vr = $rng*vddc
-  alter vrngs dc = vr
-  if $rng = 0
-    set rsel = "$r0"
-    set runs = "$r1"
-  else
-    set rsel = "$r1"
-    set runs = "$r0"
-  end
-  set k = 0
-  repeat 3
-    let vset = 0.3 + $k*(vddc - 0.6)/2
-    set vset = "$&vset"
-    alter vcls dc = $vset
-    alter iin dc = 0
-    op
-    let dsel = (1 - $rng)*(v(xdut.xrange.fb10) - v(in)) + $rng*(v(xdut.xrange.fb1) - v(in))
-    let duns = $rng*(v(xdut.xrange.fb10) - v(in)) + (1 - $rng)*(v(xdut.xrange.fb1) - v(in))
-    let iq = dsel/$rsel
-    let uq = duns/$runs
-    let held = abs(v(in) - v(vcl))
-    if held gt 5e-3
-      set dead = 1
-    end
-    set iq = "$&iq"
-    set uq = "$&uq"
-    let ib = abs(iq)
-    if ib gt $worst
-      set worst = "$&ib"
-    end
-    echo "rng $rng vclamp $vset quiet ib $&ib held $&held"
-
-    set e = 0
-    repeat 2
-      let target = 0.3 + $e*(vddc - 0.6)
-      let icell = ($vset - target)/$rsel
-      set icell = "$&icell"
-      if abs(icell) gt 1e-12
-        alter iin dc = $icell
-        op
-        let duns = $rng*(v(xdut.xrange.fb10) - v(in)) + (1 - $rng)*(v(xdut.xrange.fb1) - v(in))
-        let ib = abs($iq - (duns/$runs - $uq))
-        let held = abs(v(in) - v(vcl))
-        let outv = v(xdut.tia_out)
-        if held gt 5e-3
-          set dead = 1
-        end
-        if ib gt $worst
-          set worst = "$&ib"
-        end
-        echo "rng $rng vclamp $vset tia_out $&outv ib $&ib held $&held"
+foreach rsel 0 1
+  let x = $rsel * $vd
+  alter vrngb dc = $&x
+  foreach vi 0.3 0 -0.3
+    if $vi < 0
+      let x = $vd + $vi
+    else
+      if $vi > 0
+        let x = $vi
+      else
+        let x = vrefc
       end
-      let en = $e + 1
-      set e = "$&en"
     end
-    let kn = $k + 1
-    set k = "$&kn"
+    set vcl = "$&x"
+    alter vinb dc = $vcl
+    alter vinp dc = $vcl
+
+    * unselected branch resistance, selected for a moment
+    let x = (1 - $rsel) * $vd
+    alter vrngb dc = $&x
+    alter voutb dc = $vcl
+    op
+    let i0 = -vinb#branch
+    set i0 = "$&i0"
+    let x = $vcl + $dv
+    alter voutb dc = $&x
+    op
+    let runs = $dv / (vinb#branch + $i0)
+    set runs = "$&runs"
+    let x = $rsel * $vd
+    alter vrngb dc = $&x
+
+    * quiet point, out at vclamp: the port current is the bias
+    alter voutb dc = $vcl
+    op
+    let iport = -vinb#branch
+    if $rsel = 0
+      let iuns = (v(bin) - v(xrange.fb1)) / $runs
+    else
+      let iuns = (v(bin) - v(xrange.fb10)) / $runs
+    end
+    let itia = vinn#branch
+    set itia = "$&itia"
+    let hold = abs(v(tout) - $vcl)
+    if hold > 0.05 or abs($runs / (10e6 - 9e6 * (1 - $rsel)) - 1) > 0.3
+      set alive = 0
+    end
+    let ib = iport + $itia
+    echo "rng $rsel vclamp $vcl out $vcl: port $&iport A, unselected branch $&iuns A, inn $itia A"
+    if abs(ib) > $worst
+      let x = abs(ib)
+      set worst = "$&x"
+    end
+
+    * out at each end of the swing, where only the unselected branch counts
+    foreach vo 0.3 -0.3
+      if $vo < 0
+        let x = $vd + $vo
+      else
+        let x = $vo
+      end
+      alter voutb dc = $&x
+      op
+      if $rsel = 0
+        let iuns = (v(bin) - v(xrange.fb1)) / $runs
+      else
+        let iuns = (v(bin) - v(xrange.fb10)) / $runs
+      end
+      let ib = iuns + $itia
+      echo "rng $rsel vclamp $vcl out $&v(bout): unselected branch $&iuns A"
+      if abs(ib) > $worst
+        let x = abs(ib)
+        set worst = "$&x"
+      end
+    end
   end
-  let rng_next = 1 - $rng
-  set rng = "$&rng_next"
 end
 
-let ib_pa = $worst*1e12
-if $dead = 0 and abs($r0/10e6 - 1) lt 0.25 and abs($r1/1e6 - 1) lt 0.25
+if $alive = 1
+  let ib_pa = $worst * 1e12
   echo "ib_pa = $&ib_pa"
 else
-  echo "error: an operating point does not hold in at vclamp, r10 $r0 r1 $r1"
+  echo "error: a block is not at its operating point"
 end
 .endc
 .end
