@@ -12,6 +12,9 @@ cmem m vref 22p
 rmem m vref 1g
 rleak m vref 1e15
 
+* ac probe for the channel's own lag
+iac 0 in dc 0 ac 1
+
 * trapezoidal steps ring where the loop recovers from the command edge
 .options method=gear
 
@@ -19,12 +22,23 @@ rleak m vref 1e15
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save out vref vcl in
 
+* channel lag, 10 Mohm range with the cell parked
+alter rser resistance = 1e15
+ac dec 40 100 10meg
+let z = mag(v(out))
+let zcut = z[0]/sqrt(2)
+meas ac fcut when z = zcut fall=1
+let tlag = 1/(2*pi*fcut)
+set tlag = "$&tlag"
+alter rser resistance = 10meg
+
+save out vref vcl in
 tran 0.2u 1.25m
 let last = length(time) - 1
+let tauf = $tlag
 if abs(v(in)[last] - v(vcl)[last]) < 5e-3
-  write cell_noleak.raw v(out) v(vref) v(vcl)
+  write cell_noleak.raw v(out) v(vref) v(vcl) tauf
   wrdata cell_noleak.txt v(out) v(vref)
 else
   echo "error: in does not follow vclamp"
@@ -33,8 +47,9 @@ end
 alter rleak resistance = 100meg
 tran 0.2u 1.25m
 let last = length(time) - 1
+let tauf = $tlag
 if abs(v(in)[last] - v(vcl)[last]) < 5e-3
-  write cell_leak.raw v(out) v(vref) v(vcl)
+  write cell_leak.raw v(out) v(vref) v(vcl) tauf
   wrdata cell_leak.txt v(out) v(vref)
 else
   echo "error: in does not follow vclamp"

@@ -17,7 +17,14 @@ least squares at each tau. Then Rs = dV/I0, Rm = dV/Iss - Rs and
 Cm = tau (Rs + Rm)/(Rs Rm). Signed dV and I are used throughout, so a downward
 step gives the same cell.
 
-A record fails when a vector is missing, the time is not increasing, the step
+The channel passes the cell current through its own first-order lag, tau_f,
+which scales the fitted amplitude I0 - Iss by tau/(tau - tau_f). The amplitude
+is therefore multiplied by (1 - tau_f/tau) before Rs is taken. tau_f comes from
+the deck's ac analysis as the first value of the vector `tauf` (s) in each
+record; ngspice pads that scalar with zeros when it writes the plot.
+
+A record fails when a vector is missing, tau_f is not positive or exceeds a
+third of tau, the time is not increasing, the step
 is not one step of 9 to 11 mV, the fit window is shorter than 1.1 ms, the fit
 does not converge or leaves a residual above 3 % of the exponential's size, or
 a result is not positive.
@@ -53,16 +60,16 @@ def load(path):
     except rawfile.RawError as error:
         raise MeasureError(str(error)) from None
     for plot in plots:
-        if all(name in plot for name in ("time", "v(out)", "v(vref)", "v(vcl)")):
+        if all(name in plot for name in ("time", "v(out)", "v(vref)", "v(vcl)", "tauf")):
             if plot.is_complex:
                 raise MeasureError(f"{path}: the transient plot is complex")
-            vectors = [plot[name] for name in ("time", "v(out)", "v(vref)", "v(vcl)")]
+            vectors = [plot[name] for name in ("time", "v(out)", "v(vref)", "v(vcl)", "tauf")]
             if not all(np.all(np.isfinite(vector)) for vector in vectors):
                 raise MeasureError(f"{path}: a vector holds nan or inf")
             if np.any(np.diff(vectors[0]) <= 0):
                 raise MeasureError(f"{path}: time is not increasing")
-            return vectors
-    raise MeasureError(f"{path}: no plot with time, v(out), v(vref) and v(vcl)")
+            return vectors[:4] + [float(vectors[4][0])]
+    raise MeasureError(f"{path}: no plot with time, v(out), v(vref), v(vcl) and tauf")
 
 
 def find_step(time, vcl, path):
@@ -128,7 +135,7 @@ def fit_exponential(t, current):
 
 
 def fit_record(path):
-    time, out, vref, vcl = load(path)
+    time, out, vref, vcl, tau_lag = load(path)
     t_step, step = find_step(time, vcl, path)
     if time[-1] - (t_step + GAP) < WINDOW:
         raise MeasureError(f"{path}: record ends {(time[-1] - t_step) * 1e3:.3f} ms after the step, "
@@ -141,13 +148,18 @@ def fit_record(path):
     grid = np.linspace(t_step + GAP, time[-1], 4000)
     tau, initial, steady = fit_exponential(grid - t_step, np.interp(grid, time, current))
 
+    # channel lag
+    if not 0 < tau_lag < tau / 3:
+        raise MeasureError(f"{path}: channel lag tau_f {tau_lag * 1e6:.3g} us against cell tau {tau * 1e6:.3g} us")
+    initial = steady + (initial - steady) * (1 - tau_lag / tau)
+
     rs = step / initial
     rm = step / steady - rs
     if not (rs > 0 and rm > 0):
         raise MeasureError(f"{path}: Rs {rs:.4g} ohm and Rm {rm:.4g} ohm, the step and the current disagree in sign")
     cm = tau * (rs + rm) / (rs * rm)
     return {"cm_pf": float(cm * 1e12), "rs_mohm": float(rs * 1e-6), "rm_mohm": float(rm * 1e-6),
-            "tau_us": tau * 1e6, "dv_mv": step * 1e3}
+            "tau_us": tau * 1e6, "tauf_us": tau_lag * 1e6, "dv_mv": step * 1e3}
 
 
 def main():
@@ -164,7 +176,7 @@ def main():
         return 1
     for label, result in results:
         print(f"cm_pf = {result['cm_pf']:.4f}")
-        for key in ("rs_mohm", "rm_mohm", "tau_us", "dv_mv"):
+        for key in ("rs_mohm", "rm_mohm", "tau_us", "tauf_us", "dv_mv"):
             unit = key.split("_")[1]
             print(f"{key.split('_')[0]}_{label}_{unit} = {result[key]:.4f}")
     return 0

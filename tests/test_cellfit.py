@@ -19,11 +19,12 @@ RM_LEAK = 1 / (1 / 1e9 + 1 / 100e6)
 VREF = 1.65
 T_STEP = 300e-6
 EDGE = 1e-6
+TAUF = 1e-12
 
 
-def cell_current(t, step, rm, start):
+def cell_current(t, step, rm, start, cm=CM):
     """current into Rs + (Rm || Cm) for a ramp of `step` volts from `start` over EDGE"""
-    tau = CM * RS * rm / (RS + rm)
+    tau = cm * RS * rm / (RS + rm)
     fast = 1 / RS - 1 / (RS + rm)
     u = np.clip(t - start, 0, None)
     ramp = np.minimum(u, EDGE)
@@ -32,7 +33,20 @@ def cell_current(t, step, rm, start):
     return step / EDGE * np.where(u < EDGE, rising, settled), ramp
 
 
-def record(path, step=10e-3, rm=RM, length=1.4e-3, fast_charge=0.0, sign=1.0, binary=True):
+def lag(time, signal, tau_lag):
+    """first-order lag on a fine uniform grid, read back at the record's points"""
+    fine = np.arange(time[0], time[-1] + 5e-9, 5e-9)
+    values = np.interp(fine, time, signal)
+    decay = math.exp(-5e-9 / tau_lag)
+    out = np.empty_like(values)
+    out[0] = values[0]
+    for index in range(1, len(fine)):
+        out[index] = decay * out[index - 1] + (1 - decay) * values[index]
+    return np.interp(time, fine, out)
+
+
+def record(path, step=10e-3, rm=RM, length=1.4e-3, fast_charge=0.0, sign=1.0, binary=True, cm=CM,
+           tau_lag=0.0, tauf=TAUF):
     time = np.unique(np.concatenate((
         np.linspace(0, T_STEP - 5e-6, 300),
         np.linspace(T_STEP - 5e-6, T_STEP + 60e-6, 1300),
@@ -40,15 +54,19 @@ def record(path, step=10e-3, rm=RM, length=1.4e-3, fast_charge=0.0, sign=1.0, bi
     )))
     start = T_STEP - EDGE / 2
     hold = VREF - 0.04
-    current, ramp = cell_current(time, step, rm, start)
+    current, ramp = cell_current(time, step, rm, start, cm)
     current = current + (hold - VREF) / (RS + rm)
+    if tau_lag:
+        current = lag(time, current, tau_lag)
     if fast_charge:
         after = np.clip(time - start, 0, None)
         current = current + np.where(time > start, math.copysign(fast_charge, step) / 3e-6 * np.exp(-after / 3e-6), 0)
     vcl = hold + step * ramp / EDGE + 1e-3
     out = VREF + 2e-3 - sign * current * 10e6
+    padded = np.zeros_like(time)
+    padded[0] = tauf
     write_real(path, "Transient Analysis", {"time": time, "v(out)": out, "v(vref)": np.full_like(time, VREF),
-                                            "v(vcl)": vcl}, binary=binary)
+                                            "v(vcl)": vcl, "tauf": padded}, binary=binary)
     return path
 
 
@@ -66,6 +84,7 @@ def run(folder):
 @pytest.mark.parametrize("kwargs", [
     {}, {"fast_charge": 40e-15}, {"rm": RM_LEAK}, {"rm": RM_LEAK, "fast_charge": 40e-15},
     {"step": -10e-3}, {"step": -10e-3, "rm": RM_LEAK, "fast_charge": 40e-15}, {"binary": False},
+    {"tau_lag": 5e-6, "tauf": 5e-6}, {"tau_lag": 5e-6, "tauf": 5e-6, "rm": RM_LEAK, "step": -10e-3},
 ])
 def test_fit_recovers_cell(tmp_path, kwargs):
     result = cellfit.fit_record(record(tmp_path / "r.raw", **kwargs))
@@ -78,8 +97,8 @@ def test_fit_recovers_cell(tmp_path, kwargs):
 
 
 def test_script_prints_both_records(tmp_path):
-    record(tmp_path / "cell_noleak.raw", fast_charge=40e-15)
-    record(tmp_path / "cell_leak.raw", rm=RM_LEAK, step=-10e-3, fast_charge=40e-15)
+    record(tmp_path / "cell_noleak.raw", fast_charge=40e-15, tau_lag=5e-6, tauf=5e-6)
+    record(tmp_path / "cell_leak.raw", rm=RM_LEAK, step=-10e-3, fast_charge=40e-15, tau_lag=5e-6, tauf=5e-6)
     code, figures, _ = run(tmp_path)
     assert code == 0
     assert len(figures["cm_pf"]) == 2
@@ -88,8 +107,20 @@ def test_script_prints_both_records(tmp_path):
     assert figures["rm_leak_mohm"][0] == pytest.approx(90.9, rel=0.05)
 
 
+def test_fast_cell_through_channel_lag(tmp_path):
+    cm = 7.5e-12
+    path = record(tmp_path / "r.raw", cm=cm, tau_lag=5e-6, tauf=5e-6)
+    assert cellfit.fit_record(path)["cm_pf"] == pytest.approx(7.5, rel=0.01)
+
+
+def test_uncorrected_lag_reads_high(tmp_path):
+    path = record(tmp_path / "r.raw", cm=7.5e-12, tau_lag=5e-6)
+    assert cellfit.fit_record(path)["cm_pf"] > 7.5 * 1.05
+
+
 @pytest.mark.parametrize("kwargs", [
     {"length": 1.0e-3}, {"step": 20e-3}, {"step": 5e-3}, {"sign": -1.0}, {"step": 1e-12},
+    {"tauf": 0.0}, {"tauf": -5e-6}, {"tauf": 200e-6},
 ])
 def test_bad_record_fails(tmp_path, kwargs):
     with pytest.raises(cellfit.MeasureError):
@@ -115,7 +146,7 @@ def test_second_step_fails(tmp_path):
     vcl = plot["v(vcl)"].copy()
     vcl[plot["time"] > T_STEP + 600e-6] += 3e-3
     write_real(path, plot.name, {"time": plot["time"], "v(out)": plot["v(out)"], "v(vref)": plot["v(vref)"],
-                                 "v(vcl)": vcl})
+                                 "v(vcl)": vcl, "tauf": plot["tauf"]})
     with pytest.raises(cellfit.MeasureError):
         cellfit.fit_record(path)
 
@@ -126,6 +157,16 @@ def test_no_exponential_fails(tmp_path):
     plot = rawfile.read(path)[0]
     out = VREF + 2e-3 - 1e-9 * 10e6 * np.sin(plot["time"] / 50e-6) * (plot["time"] > T_STEP)
     write_real(path, plot.name, {"time": plot["time"], "v(out)": out, "v(vref)": plot["v(vref)"],
-                                 "v(vcl)": plot["v(vcl)"]})
+                                 "v(vcl)": plot["v(vcl)"], "tauf": plot["tauf"]})
     with pytest.raises(cellfit.MeasureError, match="converge"):
+        cellfit.fit_record(path)
+
+
+def test_missing_lag_fails(tmp_path):
+    path = record(tmp_path / "r.raw")
+    import rawfile
+    plot = rawfile.read(path)[0]
+    write_real(path, plot.name, {"time": plot["time"], "v(out)": plot["v(out)"], "v(vref)": plot["v(vref)"],
+                                 "v(vcl)": plot["v(vcl)"]})
+    with pytest.raises(cellfit.MeasureError, match="tauf"):
         cellfit.fit_record(path)
