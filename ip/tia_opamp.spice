@@ -93,15 +93,4 @@ xmon out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 ad=26.1 as=26.1 pd=1
 * cascoded miller compensation
 xcc1 out a2 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 2 x 3.2 pF, gbw 22 MHz
 xcc2 out c2 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
-* wiring
-cw_a1 a1 vss 20f ; wire estimate
-cw_a2 a2 vss 20f ; wire estimate
-cw_c1 c1 vss 20f ; wire estimate
-cw_c2 c2 vss 20f ; wire estimate
-cw_gp gp vss 20f ; wire estimate
-cw_gn gn vss 20f ; wire estimate
-cw_out out vss 20f ; wire estimate
-cw_inn inn vss 20f ; wire estimate
-cw_inp inp vss 20f ; wire estimate
 .ends tia_opamp
