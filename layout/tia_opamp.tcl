@@ -337,8 +337,8 @@ snap internal
 mos xmta p 69 6 4
 mos xmtb p 69 6 4
 mos xmtc p 69 6 2
-mos pair1 p 25 1 34
-mos pair2 p 25 1 34
+mos pair1 p 50 1 18
+mos pair2 p 50 1 18
 mos xmsw p 50 1 4
 mos xmop p 50 0.5 4
 mos xmon n 22.5 0.5 4
@@ -378,19 +378,20 @@ load $top
 
 # tail and pmos pair, top row
 row {xmta xmtb xmtc} 2 199 2.5
-place pair1 102.85 185
-place pair2 102.85 154
-row {xmsw xmop} 128.93 199 2.5
+place pair1 92.53 172.5
+place pair2 92.53 116.5
+row {xmsw} 108.28 199 0
+row {xmop} 138.83 199 0
 place xmon 141.5 130.69
 
-# switch mirror and nmos pair, left
-row {mirror1} 2 123 0
-row {mirror2} 2 111.38 0
-place npair1 13.27 80.04
-place npair2 13.27 51.42
+# nmos pair and switch mirror, bottom left
+place npair1 13.27 47.68
+place npair2 13.27 19.06
+row {mirror1} 30 60 0
+row {mirror2} 30 48.38 0
 
 # summing stage
-row {xm5 xm6 xm7 xm8 xmf1 xmab1} 45 123 2.5
+row {xm5 xm6 xm7 xm8 xmf1 xmab1} 2 123 2.5
 rowbottom {xm9 xm10 xm11 xm12 xmf2 xmab2} 30 2 1.5
 
 # references, right
@@ -405,18 +406,17 @@ getcell ${top}_cc2 child 0 0
 lappend obstacles {153.6 109.9 198.4 197.1 none}
 
 # isolated p-well of the nmos pair
-set dnwell {3 34.86 23.54 96.6}
-box values [grid 3] [grid 34.86] [grid 23.54] [grid 96.6]
+box values [grid 3] [grid 2.5] [grid 23.54] [grid 64.24]
 sky130::mvdeep_nwell_draw
-set ringy [expr {96.6 + 0.03}]
+set ringy [expr {64.24 + 0.03}]
 rect metal2 4 [expr {$ringy - 0.2}] 22.5 [expr {$ringy + 0.2}]
 foreach x {5 9 13 17 21} { tap $x $ringy }
 terminal vdd 4 22.5 $ringy metal2
 
 # device nets
 foreach name {xmta xmtb xmtc} { wire $name ptail ibias vdd vdd }
-centroid pair1 ABBA 8 ptail {A {c2 inp} B {c1 inn}}
-centroid pair2 BAAB 8 ptail {A {c2 inp} B {c1 inn}}
+centroid pair1 ABBA 4 ptail {A {c2 inp} B {c1 inn}}
+centroid pair2 BAAB 4 ptail {A {c2 inp} B {c1 inn}}
 wire xmsw swd vsw ptail ptail
 wire xmop out gp vdd vdd
 wire xmon out gn vss vss
