@@ -194,6 +194,7 @@ proc levels {name count} {
 }
 
 # plain device: sources on even strips, drains on odd strips
+# nmos bodies off vss reach it through the substrate, so only rings on vss are tapped
 proc wire {name drain gatenet source body} {
   set nf [param $name nf]
   set sources {}
@@ -260,6 +261,7 @@ proc mirror {name order} {
   gate $name swd $fingers top
 }
 
+# 40 um plates exceed the generator dialog's 30 um, which only its check enforces
 proc mim {name} {
   global top
   set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 40 l 40}]
@@ -288,6 +290,7 @@ proc trunks {fixed} {
     if {[info exists trunk($net)]} continue
     set list [dict get $heights $net]
     set mean [expr "([join $list +]) / [llength $list].0"]
+    # a net with terminals beside the capacitors keeps its trunk below them
     set limit [expr {[dict get $reach $net] > 152 ? 108 : 198}]
     set base [expr {min(round($mean - 0.5), $limit)}]
     for {set step 0} {$step < 400} {incr step} {
@@ -334,6 +337,8 @@ tech unlock *
 snap internal
 
 # devices
+# the tail is split in three cells so that no p-diffusion lies 15 um or more
+# from an n-tap (LU.3); ten fingers in one cell fail it
 mos xmta p 69 6 4
 mos xmtb p 69 6 4
 mos xmtc p 69 6 2
@@ -403,6 +408,8 @@ box values [grid 176] [grid 175.5] [grid 176] [grid 175.5]
 getcell ${top}_cc1 child 0 0
 box values [grid 176] [grid 131.5] [grid 176] [grid 131.5]
 getcell ${top}_cc2 child 0 0
+
+# unrelated metal3 keeps 1.34 um off the plates (capm.11)
 lappend obstacles {153.6 109.9 198.4 197.1 none}
 
 # isolated p-well of the nmos pair
@@ -470,7 +477,7 @@ terminal c2 149.9 152.9 112.5 metal3
 # top plates joined in metal4, out trunk between the capacitors
 rect metal4 165 151 175 156
 
-# trunks and risers
+# trunks and risers, narrow straps first
 trunks {out 153.5}
 foreach item [lsort -command {apply {{a b} {
   expr {([lindex $a 2] - [lindex $a 1]) < ([lindex $b 2] - [lindex $b 1]) ? -1 : 1}
@@ -504,6 +511,5 @@ foreach net {vdd vss inp inn out ibias ptail ntail vsw swd} {
 }
 
 select top cell
-puts "bbox [box values]"
 gds write $top.gds
 quit -noprompt
