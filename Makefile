@@ -6,7 +6,7 @@ PLOTS := doc/plots
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test unit signoff layout gnuplot pytest clean
+.PHONY: typ test unit signoff layout crossings gnuplot pytest clean
 
 typ: gnuplot
 	$(SIGNOFF) sim signoff/doupatch.toml startup --corner tt
@@ -27,6 +27,13 @@ layout:
 	    || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	  test -s build/layout/$$cell.gds || { echo "no build/layout/$$cell.gds"; tail -20 build/layout/$$cell.log; exit 1; }; \
 	 done
+
+# each block's shortest bench at the crossings, outside CI; Rf's body length
+# carries the corner's rftc
+crossings: layout
+	@mkdir -p build/crossings
+	sed 's/ l=79.32/ l={0.0592+79.2608*rftc}/' ip/range_network.spice > build/crossings/range_network.spice
+	$(SIGNOFF) run sweeps/crossings.toml -j 4
 
 unit: pytest
 	$(PYTHON) -m pytest -q tests
