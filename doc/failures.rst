@@ -156,3 +156,53 @@ fallback returns a state that has not settled. One such point at ff_hot held
 ``in`` within 1 mV of vclamp and still read 3.1 nA. The hold check alone does
 not catch every such point, so the bench's figure stays open until every
 point converges by source stepping; this is not solved yet.
+
+False operating points of the loop bench
+----------------------------------------
+
+With ``enable_noisy_r`` gone from every bench but noise, the loop bench first
+ran with plain Newton. At ss_cold on the 10 Mohm range two vclamp points landed
+with ``in`` at -10.7 kV, where the res_xhigh_po body law has no physical
+meaning, and the loop read dead. Damped source stepping stays in the channel
+benches, where it now converges at every point with the flag off.
+
+Power-up transients that run away
+---------------------------------
+
+Without gear, the startup and supply benches ended with ``out`` at 13 mV and
+tia_out at the rail at ss_cold and ff_hot. Printing the record showed ``in``
+leaving 1.4 V at 25 us and reaching 22 V and then 10 kV, where the body law of
+res_xhigh_po keeps it. One long step had put a Newton iterate above vdd. Gear
+hid this only under some of ngspice's settings (it failed with the
+``ngbehavior=hsa`` that signoff sets). Both benches now limit the step to
+100 ns, where every corner starts up.
+
+Nonlinearity read from solver tolerance
+---------------------------------------
+
+With tia_opamp extracted, the linearity bench read 0.107 % at tt against
+0.018 % on the schematic. Its nine separate operating points ran at the
+default reltol of 1e-3, which resolves only about 1.6 mV of a 1 V output, and
+the residuals scattered from point to point. Tighter tolerances on separate
+operating points, or on a dc sweep, landed on false points with the diffamp
+output at 0 V. The bench now steps the current through nine levels of 100 us
+in one transient at reltol 1e-5 and reads the end of each level.
+
+Closed-loop bias cross-check
+----------------------------
+
+One closed-loop channel point was to confirm the block sum of the input bias.
+At ff_hot, 70 C, the first operating point at ngspice's defaults holds ``in``
+at vclamp, but any second operating point with gmin 1e-15, even at reltol
+1e-6, lands at ``in`` = 1.19 V with tia_out at the rail, and gmin at its
+default adds 1.65 pA a junction node. The cross-check is not made (see the
+design review, DR13).
+
+Sheet resistance that a corner cannot move
+------------------------------------------
+
+A crossing corner that set ``sw_sky130_fd_pr__res_xhigh_po_rs`` as a
+parameter left Rf unchanged, because ngspice keeps the kit's own definition
+of that parameter over a later ``.param``. The crossings scale the body
+length of a copy of the range network's schematic by the corner's ``rftc``
+instead, which moves Rf by the same factor to within the heads' share.
