@@ -26,7 +26,9 @@ meas ac lf10 find vdb(out) at=10
 let target = lf10 - 3
 meas ac bw10 when vdb(out)=target fall=1
 let bw_10m_khz = bw10/1000
-if abs(z10 - 10e6) < 2e6 and $hold < 5
+* a live range reads within 30 %, the span of Rf over the resistor corners
+* and its temperature coefficient
+if abs(z10 - 10e6) < 3e6 and $hold < 5
   echo "bw_10m_khz = $&bw_10m_khz"
 else
   echo "error: 10 Mohm range dead, z = $&z10 hold $hold mV"
@@ -45,7 +47,7 @@ meas ac lf1 find vdb(out) at=10
 let target = lf1 - 3
 meas ac bw1 when vdb(out)=target fall=1
 let bw_1m_khz = bw1/1000
-if abs(z1 - 1e6) < 0.2e6 and $hold < 5
+if abs(z1 - 1e6) < 0.3e6 and $hold < 5
   echo "bw_1m_khz = $&bw_1m_khz"
 else
   echo "error: 1 Mohm range dead, z = $&z1 hold $hold mV"

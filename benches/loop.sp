@@ -1,6 +1,6 @@
 doupatch tia loop phase margin over vclamp, voltage injection at the tia output
 
-.param rng=0 cin=4p
+.param rng=0 cin=4p vset={vref}
 .csparam vddc = {vdd}
 .csparam rngc = {rng}
 
@@ -20,7 +20,7 @@ vprb tia_out tia_drv dc 0 ac 1
 * board
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-vcls vcls 0 {vref}
+vcls vcls 0 {vset}
 rcls vcls vcl 1k
 vrefs vrefs 0 {vref}
 rref vrefs vref 100
@@ -29,17 +29,21 @@ rrng vrngs rng 1k
 cel in 0 {cin}
 cload out 0 20p
 
-* damped source stepping, see benches/channel.spice
+* damped source stepping, see benches/channel.spice; it still lands on
+* false points kilovolts away at some vclamp values unless the range network
+* starts from vclamp
 .options noopiter gminsteps=0 nodedamping
+.nodeset v(in)={vset} v(tia_out)={vset} v(xrange.fb10)={vset} v(xrange.fb1)={vset}
 
 .control
 set num_threads=1
-save tia_drv tia_out
 
 set k = 0
 repeat 9
   let vset = 0.3 + $k*(vddc - 0.6)/8
-  alter vcls dc = vset
+  alterparam vset = $&vset
+  reset
+  save tia_drv tia_out
   ac dec 20 100 1g
   let t = -v(tia_drv)/v(tia_out)
   let tmag = mag(t)
