@@ -49,9 +49,9 @@ Noiseless feedback resistor
 
 ``set enable_noisy_r`` inside a ``.control`` section has no effect, because the
 netlist has already been parsed, and the res_xhigh_po body stays noiseless.
-The option is set through the configuration's spice init lines, which go into
-``.spiceinit``, and the noise bench's check resistor fails the run whenever the
-body is silent.
+The noise bench passes it on the command line (``ngspice -b -D
+enable_noisy_r``) for its own deck, and its check resistor fails the run
+whenever the body is silent.
 
 Range switch leakage at L = 0.5 um
 ----------------------------------
@@ -156,3 +156,23 @@ fallback returns a state that has not settled. One such point at ff_hot held
 ``in`` within 1 mV of vclamp and still read 3.1 nA. The hold check alone does
 not catch every such point, so the bench's figure stays open until every
 point converges by source stepping; this is not solved yet.
+
+Noisy resistor bodies in every bench
+------------------------------------
+
+With ``set enable_noisy_r`` in the configuration's spice init lines, every
+bench read the res_xhigh_po bodies with their noise sources, and the square
+root of a negative body resistance at wild Newton iterates voided runs of the
+loop, input bias, linearity, offset and ratio benches. The noise bench is now a
+command bench (``benches/noise.tcl``) that writes its own deck around the
+corner's header and the cells' netlist and runs ngspice with
+``-D enable_noisy_r``, so no other bench sets the flag. The noise deck keeps
+damped source stepping of its own, because it still reads the noisy bodies.
+
+Transimpedance vector that the noise measurement never read
+-----------------------------------------------------------
+
+The noise deck wrote the ac transimpedance as ``gain``, but the vector kept
+the voltage type of ``mag(v(out))``, so ngspice wrote it as ``v(gain)`` and the
+measurement fell back to onoise/inoise. The deck now clears the type with
+``settype notype gain``. The figure moved by 0.04 % at tt.

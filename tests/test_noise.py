@@ -12,16 +12,15 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 import noise  # noqa: E402
 import rawfile  # noqa: E402
-from rawwrite import write_real  # noqa: E402
+from rawwrite import case, write_real  # noqa: E402
 
-CASES = os.path.join(HERE, "cases")
 EXPECTED_PA = math.sqrt(4 * 1.380649e-23 * 300.15 / 10e6 * (5e3 - 1)) * 1e12
 
 
 def run(folder, chan, check, temp="27"):
     for name, source in (("chan.raw", chan), ("check.raw", check)):
         if source is not None:
-            shutil.copy(source if os.path.isabs(str(source)) else os.path.join(CASES, source), folder / name)
+            shutil.copy(source if os.path.isabs(str(source)) else case(source), folder / name)
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     env.pop("SIGNOFF_TEMP", None)
     if temp is not None:
@@ -36,7 +35,7 @@ def run(folder, chan, check, temp="27"):
 
 
 def modified(folder, source, changes, drop=()):
-    plot = rawfile.read(os.path.join(CASES, source))[0]
+    plot = rawfile.read(case(source))[0]
     columns = {name: plot[name].copy() for name in plot.names if name not in drop}
     columns.update(changes)
     path = folder / ("mod_" + source)
@@ -87,7 +86,7 @@ def test_missing_file_fails(tmp_path, missing):
 
 @pytest.mark.parametrize("target", ["chan", "check"])
 def test_truncated_and_garbled_fail(tmp_path, target):
-    data = open(os.path.join(CASES, "ideal_r.raw"), "rb").read()
+    data = open(case("ideal_r.raw"), "rb").read()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(data[: len(data) - 100])
     bad = tmp_path / "bad.raw"
@@ -99,7 +98,7 @@ def test_truncated_and_garbled_fail(tmp_path, target):
 
 
 def test_short_band_fails(tmp_path):
-    plot = rawfile.read(os.path.join(CASES, "ideal_r.raw"))[0]
+    plot = rawfile.read(case("ideal_r.raw"))[0]
     keep = plot["frequency"] <= 3e3
     path = tmp_path / "short.raw"
     write_real(path, plot.name, {name: plot[name][keep] for name in plot.names})
@@ -108,7 +107,7 @@ def test_short_band_fails(tmp_path):
 
 @pytest.mark.parametrize("bad_value", [-1.0, float("nan")])
 def test_negative_contribution_does_not_lower(tmp_path, bad_value):
-    plot = rawfile.read(os.path.join(CASES, "ideal_r.raw"))[0]
+    plot = rawfile.read(case("ideal_r.raw"))[0]
     resistor = plot["onoise_r.xrange.r1"]
     switch = "onoise.m.xrange.xn1.msky130_fd_pr__nfet_g5v0d10v5"
     changes = {
@@ -125,7 +124,7 @@ def test_negative_contribution_does_not_lower(tmp_path, bad_value):
 
 
 def test_nan_total_needs_gain(tmp_path):
-    plot = rawfile.read(os.path.join(CASES, "ideal_r.raw"))[0]
+    plot = rawfile.read(case("ideal_r.raw"))[0]
     nan = np.full_like(plot["frequency"], float("nan"))
     changes = {"inoise_spectrum": nan, "onoise_spectrum": nan}
     assert run(tmp_path, modified(tmp_path, "ideal_r.raw", changes), "kit_r.raw")[0] == 1
@@ -136,7 +135,7 @@ def test_nan_total_needs_gain(tmp_path):
 
 
 def test_no_contributions_fails(tmp_path):
-    plot = rawfile.read(os.path.join(CASES, "ideal_r.raw"))[0]
+    plot = rawfile.read(case("ideal_r.raw"))[0]
     drop = [name for name in plot.names if name.startswith("onoise_r")]
     assert run(tmp_path, modified(tmp_path, "ideal_r.raw", {}, drop), "kit_r.raw")[0] == 1
 
@@ -146,7 +145,7 @@ def test_no_contributions_fails(tmp_path):
     (1.06, 1.0, 6.0, False), (1.0, 1.06, 6.0, False),
 ])
 def test_check_takes_worst_point(tmp_path, first, last, worst, passes):
-    plot = rawfile.read(os.path.join(CASES, "ideal_r.raw"))[0]
+    plot = rawfile.read(case("ideal_r.raw"))[0]
     band = np.flatnonzero((plot["frequency"] >= 1) & (plot["frequency"] <= 5e3 * 1.0001))
     scale = np.ones_like(plot["frequency"])
     scale[band[0]] = math.sqrt(first)
@@ -159,7 +158,7 @@ def test_check_takes_worst_point(tmp_path, first, last, worst, passes):
 
 
 def test_rcheck_must_match_transfer(tmp_path):
-    plot = rawfile.read(os.path.join(CASES, "ideal_r.raw"))[0]
+    plot = rawfile.read(case("ideal_r.raw"))[0]
     changes = {"rcheck": 2 * plot["rcheck"]}
     assert run(tmp_path, "kit_r.raw", modified(tmp_path, "ideal_r.raw", changes))[0] == 1
     drop = ["rcheck"]
@@ -175,9 +174,20 @@ def test_blocks_from_instance_paths():
 
 
 def test_leaves_skip_device_totals():
-    plot = rawfile.read(os.path.join(CASES, "kit_r.raw"))[0]
+    plot = rawfile.read(case("kit_r.raw"))[0]
     leaves = noise.leaf_names(plot)
     assert "onoise_r.xrange.rrbody_2_thermal" in leaves
     assert "onoise_r.xrange.rrbody_2" not in leaves
     total = sum(plot[name] ** 2 for name in leaves)
     assert np.allclose(total, plot["onoise_spectrum"] ** 2, rtol=1e-6)
+
+
+def test_bench_fails_when_ngspice_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27", SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=str(tmp_path / "absent.spice"))
+    result = subprocess.run(["tclsh", "benches/noise.tcl"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "in_rms_pa" not in result.stdout
+    assert "error:" in result.stdout

@@ -6,13 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
 import rawfile  # noqa: E402
-from rawwrite import write_real  # noqa: E402
-
-CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
-def case(name):
-    return os.path.join(CASES, name)
+from rawwrite import case, write_real  # noqa: E402
 
 
 def test_binary_and_ascii_noise_agree():

@@ -1,4 +1,4 @@
-ideal 10 Mohm resistor at 27 C; generates ideal_r.raw, ideal_r_ascii.raw, ac.raw and ac_ascii.raw with `ngspice -b ideal_r.sp` in this folder
+ideal 10 Mohm resistor at 27 C; the tests run `ngspice -b ideal_r.sp` for ideal_r.raw, ideal_r_ascii.raw, ac.raw and ac_ascii.raw
 .subckt branch a b
 r1 a b 10meg
 c1 a b 0.45p

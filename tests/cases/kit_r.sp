@@ -1,7 +1,6 @@
-kit res_xhigh_po current noise at 27 C; generates kit_r.raw with `ngspice -b kit_r.sp` in this folder
+kit res_xhigh_po current noise at 27 C; the tests run `ngspice -b -D enable_noisy_r kit_r.sp` for kit_r.raw
 .control
 set num_threads=1
-set enable_noisy_r
 source kit_r.cir
 alter isource dc = 1e-9
 op

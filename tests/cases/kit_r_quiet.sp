@@ -1,4 +1,4 @@
-kit res_xhigh_po current noise at 27 C without enable_noisy_r; generates kit_r_quiet.raw with `ngspice -b kit_r_quiet.sp` in this folder
+kit res_xhigh_po current noise at 27 C without enable_noisy_r; the tests run `ngspice -b kit_r_quiet.sp` for kit_r_quiet.raw
 .control
 set num_threads=1
 unset enable_noisy_r

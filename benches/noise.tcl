@@ -1,0 +1,105 @@
+set root [pwd]
+
+proc fail {message} {
+    puts "error: noise bench: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+# board of the channel benches, with the project root written in
+set file [open $root/benches/channel.spice]
+set board [string map [list {$ROOT} $root {${ROOT}} $root] [read $file]]
+close $file
+
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BOARD@ $board] {doupatch input-referred current noise, 10 Mohm range, 4 pF electrode
+.include "@HEADER@"
+.include "@NETLIST@"
+@BOARD@
+
+* klu breaks .noise
+.options sparse
+
+* the noisy res_xhigh_po body stops ngspice's first wide newton iterates
+* with a sqrt error, so this deck keeps damped source stepping of its own
+.options noopiter gminsteps=0 nodedamping
+
+vsup vsup 0 {vdd}
+vcls vcls 0 {vref}
+
+* noise input at the electrode
+iin 0 in dc 0 ac 1
+
+* lone check resistor of rf's geometry
+xrchk rchk 0 0 sky130_fd_pr__res_xhigh_po w=0.69 l=3172.8
+ichk 0 rchk dc 1n ac 1
+
+.control
+set num_threads=1
+
+op
+let holdmv = 1000*abs(v(in) - v(vcl))
+let rdc = v(rchk)/1n
+set hold = "$&holdmv"
+set rcheck = "$&rdc"
+if $hold > 5
+  echo "error: in does not follow vclamp, $hold mV off"
+  quit 1
+end
+
+* transimpedance at the noise points
+ac dec 20 1 6k
+let g = mag(v(out))
+set pac = $curplot
+
+noise v(out) iin dec 20 1 6k 1
+setplot previous
+let gain = {$pac}.g
+settype notype gain
+write chan.raw
+
+noise v(rchk) ichk dec 20 1 6k 1
+setplot previous
+let rcheck = $rcheck
+write check.raw
+.endc
+.end
+}]
+
+# stale results must not pass for this run's
+foreach name {noise.sp noise.log chan.raw check.raw} {
+    file delete -- [file join $folder $name]
+}
+set file [open [file join $folder noise.sp] w]
+puts -nonewline $file $deck
+close $file
+
+cd $folder
+set status [catch {exec ngspice -b -D enable_noisy_r noise.sp >& noise.log} result options]
+set file [open noise.log]
+set log [read $file]
+close $file
+set errors [regexp -all -inline -line -nocase {^\s*(?:error|fatal)\y.*$|^.*(?:simulation\(s\) aborted|timestep too small|out of range for|no such command|unable to open|undefined parameter|singular matrix|iteration limit reached).*$} $log]
+foreach line $errors {
+    puts "error: ngspice: [string trim $line]"
+}
+if {$status} {
+    set code [lindex [dict get $options -errorcode] end]
+    fail "ngspice exited with $code, see $folder/noise.log"
+}
+if {[llength $errors]} {
+    fail "ngspice reported errors, see $folder/noise.log"
+}
+if {[string match "*Transient op finished*" $log]} {
+    puts "note: an operating point converged only by the transient fallback"
+}
+
+cd $root
+if {[catch {exec python3 measure/noise.py >@ stdout 2>@ stderr}]} {
+    fail "the measurement failed"
+}
