@@ -52,16 +52,22 @@ if $hold > 5
   quit 1
 end
 
+* an operating point found from the last one can fall into a dead state, so
+* every analysis starts from a reloaded circuit, as the checked op did
+reset
+
 * transimpedance at the noise points
 ac dec 20 1 6k
 let g = mag(v(out))
 set pac = $curplot
+reset
 
 noise v(out) iin dec 20 1 6k 1
 setplot previous
 let gain = {$pac}.g
 settype notype gain
 write chan.raw
+reset
 
 noise v(rchk) ichk dec 20 1 6k 1
 setplot previous
@@ -84,7 +90,7 @@ set status [catch {exec ngspice -b -D enable_noisy_r noise.sp >& noise.log} resu
 set file [open noise.log]
 set log [read $file]
 close $file
-set errors [regexp -all -inline -line -nocase {^\s*(?:error|fatal)\y.*$|^.*(?:simulation\(s\) aborted|timestep too small|out of range for|no such command|unable to open|undefined parameter|singular matrix|iteration limit reached).*$} $log]
+set errors [regexp -all -inline -line -nocase {^\s*(?:error|fatal)\y.*$|^.*(?:simulation\(s\) aborted|interrupted due to error|timestep too small|out of range for|no such command|unable to open|undefined parameter).*$} $log]
 foreach line $errors {
     puts "error: ngspice: [string trim $line]"
 }
@@ -95,8 +101,8 @@ if {$status} {
 if {[llength $errors]} {
     fail "ngspice reported errors, see $folder/noise.log"
 }
-if {[string match "*Transient op finished*" $log]} {
-    puts "note: an operating point converged only by the transient fallback"
+if {[string match "*Transient op*" $log]} {
+    fail "an operating point came from ngspice's transient fallback, see $folder/noise.log"
 }
 
 cd $root

@@ -176,3 +176,28 @@ The noise deck wrote the ac transimpedance as ``gain``, but the vector kept
 the voltage type of ``mag(v(out))``, so ngspice wrote it as ``v(gain)`` and the
 measurement fell back to onoise/inoise. The deck now clears the type with
 ``settype notype gain``. The figure moved by 0.04 % at tt.
+
+Noise analyses at another operating point
+-----------------------------------------
+
+With the larger bias devices, the noise bench read 2.8e5 pA at tt. Each
+analysis in the deck starts its operating point from the previous solution,
+and there source stepping failed. ngspice's transient fallback left the
+channel dead (``out`` at 10 mV, ``tia_out`` at the rail), so the ac
+transimpedance was 173 V/A while the noise analysis itself ran at the good
+point. The deck now reloads the circuit with ``reset`` before every analysis,
+so each operating point repeats the checked one, and the bench fails when an
+operating point comes from the transient fallback. The measurement also
+rejects a transimpedance that disagrees with onoise/inoise by more than 2 %.
+
+Flicker noise of the bias lines
+-------------------------------
+
+The first cut spent 1.23 pA of its 3.57 pA at tt in the bias block. The core's
+8/2 diode nfet gave 1.07 pA of it through both 10 uA lines, the tia sink's own
+flicker noise 0.45 pA and the 4x core device 0.28 pA. Every core, mirror and
+sink device is now 40/10 (W/L kept at 4, 400 um2), which cuts their flicker
+current noise by about five, and the core resistor is retrimmed from
+l = 28 um to 27.7 um for 9.95 uA at tt. The bias share is 0.27 pA at tt,
+0.25 pA at ss_cold and 0.32 pA at ff_hot, without a filter, so the start-up
+time is unchanged.

@@ -23,8 +23,10 @@ negative or nan density. Only leaf contributions are summed (a device's own
 total is left out wherever its parts are listed), a negative or nan leaf counts
 as zero, and the input-referred power density at each point is the larger of
 inoise^2 and the sum of the leaves divided by the squared gain. The gain is the
-`gain` vector where the deck writes one, else onoise/inoise. The power density
-is integrated by the trapezoid rule over frequency.
+`gain` vector where the deck writes one, else onoise/inoise. A written gain
+must agree with onoise/inoise within 2 % wherever that ratio is finite, or the
+ac and noise analyses ran at different operating points and the run fails.
+The power density is integrated by the trapezoid rule over frequency.
 
 Blocks are recognised by the first instance name along a contribution's path
 that starts with xtia, xrange, xdiff or xbias (share_tia_pa, share_range_pa,
@@ -45,6 +47,7 @@ BOLTZMANN = 1.380649e-23
 F_LOW = 1.0
 F_HIGH = 5e3
 CHECK_LIMIT_PCT = 5.0
+GAIN_TOLERANCE = 0.02
 BLOCKS = (("tia", "xtia"), ("range", "xrange"), ("diffamp", "xdiff"), ("bias", "xbias"))
 
 
@@ -142,11 +145,15 @@ def channel(path):
     band = band_slice(frequency, path)
     frequency = frequency[band]
     inoise = plot["inoise_spectrum"][band]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        transfer = plot["onoise_spectrum"][band] / inoise
     if "gain" in plot:
         gain = np.abs(plot["gain"][band])
+        valid = np.isfinite(transfer) & (transfer > 0)
+        if np.any(np.abs(gain[valid] / transfer[valid] - 1) > GAIN_TOLERANCE):
+            raise MeasureError(f"{path}: gain disagrees with onoise/inoise, so the analyses ran at different operating points")
     else:
-        with np.errstate(divide="ignore", invalid="ignore"):
-            gain = plot["onoise_spectrum"][band] / inoise
+        gain = transfer
     if not (np.all(np.isfinite(gain)) and np.all(gain > 0)):
         raise MeasureError(f"{path}: no valid gain at every point of the band (write a gain vector)")
 

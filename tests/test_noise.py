@@ -191,3 +191,13 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
     assert result.returncode == 1
     assert "in_rms_pa" not in result.stdout
     assert "error:" in result.stdout
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0, True), (1.01, True), (2.0, False), (0.5, False)])
+def test_gain_must_match_noise_transfer(tmp_path, factor, passes):
+    plot = rawfile.read(case("ideal_r.raw"))[0]
+    transfer = plot["onoise_spectrum"] / plot["inoise_spectrum"]
+    changes = {"gain": factor * transfer}
+    code, figures, _ = run(tmp_path, modified(tmp_path, "ideal_r.raw", changes), "kit_r.raw")
+    assert code == (0 if passes else 1)
+    assert ("in_rms_pa" in figures) == passes
