@@ -198,6 +198,19 @@ The first cut spent 1.23 pA of its 3.57 pA at tt in the bias block. The core's
 flicker noise 0.45 pA and the 4x core device 0.28 pA. Every core, mirror and
 sink device is now 40/10 (W/L kept at 4, 400 um2), which cuts their flicker
 current noise by about five, and the core resistor is retrimmed from
-l = 28 um to 27.7 um for 9.95 uA at tt. The bias share is 0.27 pA at tt,
-0.25 pA at ss_cold and 0.32 pA at ff_hot, without a filter, so the start-up
+l = 28 um to 27.6 um for 10.0 uA at tt. The bias share is 0.27 pA at tt,
+0.25 pA at ss_cold and 0.33 pA at ff_hot, without a filter, so the start-up
 time is unchanged.
+
+Bandwidth bench dead at tt after the bias change
+------------------------------------------------
+
+With the core resistor at l = 27.7 um, the ac bench found its first operating
+point at tt and then printed no 10 Mohm bandwidth. Its ac analysis starts
+source stepping again from that solution, the stepping failed, and ngspice's
+transient fallback left ``tia_out`` at the rail. The bias itself was alive in
+both states. l = 28 um and 27.6 um pass at every corner, as did the first
+cut, so the failure follows small circuit changes rather than the bias
+design. The resistor is now l = 27.6 um. A reloaded circuit (``reset``) before
+each analysis, as in the noise deck, makes every operating point repeat the
+checked one.
