@@ -49,9 +49,9 @@ Noiseless feedback resistor
 
 ``set enable_noisy_r`` inside a ``.control`` section has no effect, because the
 netlist has already been parsed, and the res_xhigh_po body stays noiseless.
-The option is set through the configuration's spice init lines, which go into
-``.spiceinit``, and the noise bench's check resistor fails the run whenever the
-body is silent.
+The noise bench passes it on the command line (``ngspice -b -D
+enable_noisy_r``) for its own deck, and its check resistor fails the run
+whenever the body is silent.
 
 Range switch leakage at L = 0.5 um
 ----------------------------------
@@ -206,3 +206,61 @@ parameter left Rf unchanged, because ngspice keeps the kit's own definition
 of that parameter over a later ``.param``. The crossings scale the body
 length of a copy of the range network's schematic by the corner's ``rftc``
 instead, which moves Rf by the same factor to within the heads' share.
+
+Noisy resistor bodies in every bench
+------------------------------------
+
+With ``set enable_noisy_r`` in the configuration's spice init lines, every
+bench read the res_xhigh_po bodies with their noise sources, and the square
+root of a negative body resistance at wild Newton iterates voided runs of the
+loop, input bias, linearity, offset and ratio benches. The noise bench is now a
+command bench (``benches/noise.tcl``) that writes its own deck around the
+corner's header and the cells' netlist and runs ngspice with
+``-D enable_noisy_r``, so no other bench sets the flag. The noise deck keeps
+damped source stepping of its own, because it still reads the noisy bodies.
+
+Transimpedance vector that the noise measurement never read
+-----------------------------------------------------------
+
+The noise deck wrote the ac transimpedance as ``gain``, but the vector kept
+the voltage type of ``mag(v(out))``, so ngspice wrote it as ``v(gain)`` and the
+measurement fell back to onoise/inoise. The deck now clears the type with
+``settype notype gain``. The figure moved by 0.04 % at tt.
+
+Noise analyses at another operating point
+-----------------------------------------
+
+With the larger bias devices, the noise bench read 2.8e5 pA at tt. Each
+analysis in the deck starts its operating point from the previous solution,
+and there source stepping failed. ngspice's transient fallback left the
+channel dead (``out`` at 10 mV, ``tia_out`` at the rail), so the ac
+transimpedance was 173 V/A while the noise analysis itself ran at the good
+point. The deck now reloads the circuit with ``reset`` before every analysis,
+so each operating point repeats the checked one, and the bench fails when an
+operating point comes from the transient fallback. The measurement also
+rejects a transimpedance that disagrees with onoise/inoise by more than 2 %.
+
+Flicker noise of the bias lines
+-------------------------------
+
+The first cut spent 1.23 pA of its 3.57 pA at tt in the bias block. The core's
+8/2 diode nfet gave 1.07 pA of it through both 10 uA lines, the tia sink's own
+flicker noise 0.45 pA and the 4x core device 0.28 pA. Every core, mirror and
+sink device is now 40/10 (W/L kept at 4, 400 um2), which cuts their flicker
+current noise by about five, and the core resistor is retrimmed from
+l = 28 um to 27.6 um for 10.0 uA at tt. The bias share is 0.27 pA at tt,
+0.25 pA at ss_cold and 0.33 pA at ff_hot, without a filter, so the start-up
+time is unchanged.
+
+Bandwidth bench dead at tt after the bias change
+------------------------------------------------
+
+With the core resistor at l = 27.7 um, the ac bench found its first operating
+point at tt and then printed no 10 Mohm bandwidth. Its ac analysis starts
+source stepping again from that solution, the stepping failed, and ngspice's
+transient fallback left ``tia_out`` at the rail. The bias itself was alive in
+both states. l = 28 um and 27.6 um pass at every corner, as did the first
+cut, so the failure follows small circuit changes rather than the bias
+design. The resistor is now l = 27.6 um. A reloaded circuit (``reset``) before
+each analysis, as in the noise deck, makes every operating point repeat the
+checked one.
