@@ -38,6 +38,11 @@ cload out 0 20p
 .control
 set num_threads=1
 
+* source stepping can fail on the range network, and ngspice's 10 us
+* transient fallback then stops mid-slew; 1 ms from power-on reaches the
+* channel's real operating point
+optran 0 0 1 100n 1m 0
+
 set k = 0
 repeat 9
   let vset = 0.3 + $k*(vddc - 0.6)/8

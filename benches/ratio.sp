@@ -9,6 +9,11 @@ iin 0 in dc 0
 
 .control
 set num_threads=1
+
+* source stepping can fail on the range network, and ngspice's 10 us
+* transient fallback then stops mid-slew; 1 ms from power-on reaches the
+* channel's real operating point
+optran 0 0 1 100n 1m 0
 tf v(out) iin
 let z = transfer_function
 set z10 = "$&z"
