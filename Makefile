@@ -6,7 +6,7 @@ PLOTS := doc/plots
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test unit signoff layout crossings gnuplot pytest clean
+.PHONY: typ test unit signoff layout layout-plots crossings gnuplot pytest clean
 
 typ: gnuplot
 	$(SIGNOFF) sim signoff/doupatch.toml startup --corner tt
@@ -26,6 +26,15 @@ layout:
 	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1) \
 	    || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	  test -s build/layout/$$cell.gds || { echo "no build/layout/$$cell.gds"; tail -20 build/layout/$$cell.log; exit 1; }; \
+	 done
+
+# a small png of each layout in doc/plots
+layout-plots: layout
+	@command -v xvfb-run >/dev/null && command -v pnmtopng >/dev/null && command -v xauth >/dev/null \
+	  || { apt-get update -q && apt-get install -y -q xvfb xauth netpbm; }
+	@for cell in $(LAYOUTS); do \
+	  (cd build/layout && xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) ../../scripts/layout_plot.tcl $$cell </dev/null >$$cell.plot.log 2>&1) \
+	    || { tail -20 build/layout/$$cell.plot.log; exit 1; }; \
 	 done
 
 # each block's shortest bench at the crossings, outside CI; Rf's body length

@@ -8,6 +8,9 @@ vcls vcls 0 {vref}
 * test current into the electrode node
 iin 0 in dc 0 ac 1
 
+* start the range network at vclamp, away from the false points kilovolts off
+.nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref}
+
 .control
 set num_threads=1
 
@@ -20,9 +23,13 @@ set wr_vecnames
 save out in vcl
 
 * 10 Mohm range
+* each analysis starts from the deck again, because source stepping from the
+* last solution can fail and the transient fallback leaves the loop slewing
 op
 let holdmv = 1000*abs(v(in) - v(vcl))
 set hold = "$&holdmv"
+reset
+save out in vcl
 ac dec 40 10 10meg
 let zmag = mag(v(out))
 wrdata ac_10m.txt zmag
@@ -40,10 +47,14 @@ else
 end
 
 * 1 Mohm range
+reset
 alter vrngs dc = vddc
 op
 let holdmv = 1000*abs(v(in) - v(vcl))
 set hold = "$&holdmv"
+reset
+alter vrngs dc = vddc
+save out in vcl
 ac dec 40 10 10meg
 let zmag = mag(v(out))
 wrdata ac_1m.txt zmag

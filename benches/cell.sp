@@ -15,8 +15,8 @@ rleak m vref 1e15
 * ac probe for the channel's own lag
 iac 0 in dc 0 ac 1
 
-* trapezoidal steps ring where the loop recovers from the command edge
-.options method=gear
+* start the range network at vclamp, away from the false points kilovolts off
+.nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref} v(m)={vref}
 
 .control
 set num_threads=1
@@ -36,8 +36,10 @@ let zcut = z[0]/sqrt(2)
 meas ac fcut when z = zcut fall=1
 let tlag = 1/(2*pi*fcut)
 set tlag = "$&tlag"
-alter rser resistance = 10meg
 
+* each analysis starts from the deck again, because source stepping from the
+* last solution fails and the transient fallback leaves the cell charging
+reset
 save out vref vcl in
 tran 0.2u 1.25m
 let last = length(time) - 1
@@ -49,7 +51,9 @@ else
   echo "error: in does not follow vclamp"
 end
 
+reset
 alter rleak resistance = 100meg
+save out vref vcl in
 tran 0.2u 1.25m
 let last = length(time) - 1
 let tauf = $tlag

@@ -5,7 +5,10 @@ vsup vsup 0 {vdd}
 vcls vcls 0 {vref}
 .csparam vddc = {vdd}
 
-iin 0 in dc 0
+iin 0 in dc 0 ac 1
+
+* start the range network at vclamp, away from the false points kilovolts off
+.nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref}
 
 .control
 set num_threads=1
@@ -14,12 +17,14 @@ set num_threads=1
 * transient fallback then stops mid-slew; 1 ms from power-on reaches the
 * channel's real operating point
 optran 0 0 1 100n 1m 0
-tf v(out) iin
-let z = transfer_function
+* transimpedance at 1 Hz; each range starts from the deck again
+ac lin 1 1 1
+let z = mag(v(out))
 set z10 = "$&z"
+reset
 alter vrngs dc = vddc
-tf v(out) iin
-let z = transfer_function
+ac lin 1 1 1
+let z = mag(v(out))
 set z1 = "$&z"
 let ratio = $z10/$z1
 if abs($z10 - 10e6) < 2e6 and abs($z1 - 1e6) < 0.2e6
