@@ -42,7 +42,7 @@ layout-plots: layout
 crossings: layout
 	@mkdir -p build/crossings
 	sed 's/ l=79.32/ l={0.0592+79.2608*rftc}/' ip/range_network.spice > build/crossings/range_network.spice
-	$(SIGNOFF) run sweeps/crossings.toml -j 4
+	$(SIGNOFF) run sweeps/crossings.toml
 
 unit: pytest
 	$(PYTHON) -m pytest -q tests

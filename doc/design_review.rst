@@ -1,12 +1,18 @@
 Design review
 =============
 
-Two readings of the plan against the specification, by readers who had only
-those two documents and who worked concrete cases by hand, found the faults
-below. Each is listed with its failing case, its severity, the fix that went
-in, and the test or run that covers it, with its status. A status names the
-run that set it. "Open" means that the test or run has not been made yet, and
-the finding stays on the pending list where it guards a row.
+Three readings of the plan against the specification, by readers who had only
+those documents and who worked concrete cases by hand, found the faults below.
+Each is listed with its failing case, its severity, the fix that went in, and
+the test or run that covers it, with its status. A status names the run that
+set it. "Open" means that the test or run has not been made yet, and the
+finding stays on the pending list where it guards a row.
+
+Unless a status says otherwise, figures come from ``signoff run`` of
+signoff/doupatch.toml, signoff/tia_opamp.toml and signoff/range_network.toml
+at commit 531e433 (run R2 below). In R2 tia_opamp and range_network are
+simulated from their extracted layouts and bias and diffamp from their
+schematics.
 
 First reading
 -------------
@@ -28,28 +34,28 @@ First reading
        solver, a lone check resistor of Rf's geometry in the noise bench that
        fails the run outside 5 % of 4kT/R, negative or nan contributions never
        lower the figure.
-     - Met. The noise bench reads 3.57 pA at tt, 3.16 pA at ss_cold and 4.20 pA at ff_hot, with the check resistor within 0.01 % of 4kT/R (``signoff run signoff/doupatch.toml`` at commit b9c1b5a). A copy of the configuration without ``enable_noisy_r`` fails the noise bench with the check resistor 100 % low (``signoff sim ... noise --corner tt`` at commit ad000c2, run once). The measurement tests cover the ideal and the kit resistor and a negative contribution.
+     - Met. The noise bench is a command bench that alone sets ``enable_noisy_r`` (DR11). R2 reads 3.37 pA at tt, 2.98 pA at ss_cold and 3.93 pA at ff_hot, with the check resistor within 0.001 % of 4kT/R at each corner. The measurement's tests run the kit resistor with and without the flag, and the quiet case fails.
    * - DR2
      - A 1:1 current switch leaves the PMOS-only region 26 % to 39 % below the
        NMOS-only region in gm.
      - blocks gm_flatness
      - PMOS pair in its own n-well tied to its tail, switch mirror ratio from
        the measured slope factors, both pairs in weak inversion.
-     - Met on the schematic. The kit's slope factors came out the other way round (n_n 2.16 to 2.20, n_p 2.00 to 2.08, from the tia bench at each corner), and the switch mirror is 15:14. dev_pct reads 4.43 %, 4.25 % and 4.17 % at tt, ss_cold and ff_hot in 25 mV steps (``signoff run signoff/doupatch.toml`` at commit b9c1b5a). The slope factors come from one bias point a device, not from a gm/Id sweep, which has not been run.
+     - Met. The kit's slope factors came out the other way round (n_n 2.16 to 2.20, n_p 2.00 to 2.08, from the tia bench at each corner), and the switch mirror is 15:14. dev_pct reads 4.17 % to 4.45 % over the three corners in 25 mV steps, and 4.08 % to 4.95 % over ten mismatch samples at tt (gm_flatness_mismatch), in R2. The slope factors come from one bias point a device. The gm/Id sweep of each pair device has not been run.
    * - DR3
      - No DC current flows at ``in``, so the output shows offset over Rf and
        not bias current.
      - blocks the input bias measurement
      - Bias taken as the voltage across the selected Rf over the same run's
        low-frequency transimpedance, with tight tolerances and gmin 1e-15.
-     - Method built, row open. The bias bench takes the quiet bias across the selected Rf over a resistance measured in the same run, with gmin 1e-15, vntol 1e-9 and abstol 1e-16. It runs at reltol 1e-5, not 1e-6, because source stepping does not converge at 1e-6. Two of its fourteen measurement points do not converge at ff_hot, and most do not at ss_cold, so it prints no figure and input_bias is on the pending list. The 10 pA injection run could not be completed for the same reason (tried at tt, 70 C, at commit b9c1b5a).
+     - Replaced by DR13. The 10 pA injection run was not made, because the bench no longer reads the closed loop.
    * - DR4
      - Integrating the whole step response counts the electrode's fast charge
        and misreads Cm by -10 % to +25 %.
      - blocks the cell rows
      - Exponential fit from 30 us after the step over at least 1.1 ms, Cm from
        Rs, Rm and tau.
-     - Met. The fit's unit tests pass (40 fC fast term, leak, inverted step, truncated record). The cell bench reads 22.40 pF without and 22.49 pF with the leak at tt, and 22.30 pF to 22.57 pF over the ten mismatch samples (``signoff run signoff/doupatch.toml`` at commit b9c1b5a). The fit reads about 2 % high because the loop's own lag raises the extrapolated first current.
+     - Met. The fit's unit tests pass (40 fC fast term, leak, inverted step, truncated record, a fast cell through a first-order lag). The cell bench reads 22.03 pF to 22.05 pF at tt and 21.96 pF to 22.18 pF over the ten mismatch samples in R2.
    * - DR5
      - A dead channel settles in no time and draws little current, so it
        passes startup and supply_current.
@@ -57,45 +63,37 @@ First reading
      - Settling timed from vdd at 90 %, figures printed only when out ends
        near vref, both bias sinks within a factor of two of 10 uA and the
        start-up branch under 1 % of the bias.
-     - Bench built; the planned test is a listed miss. A copy with the start-up injector's gate tied off (``signoff sim ... startup supply`` at commit b9c1b5a, run once) is dead at ss_cold, where both benches print no figure, but the beta multiplier still starts from leakage at tt and ff_hot, where both print figures (startup 105 us to 125 us, supply 641 uA and 998 uA). The benches judge what they see correctly, so the case is kept as a miss of the test, not of the bench.
+     - Bench built; the planned test is a listed miss. A copy with the start-up injector's gate tied off (``signoff sim ... startup supply`` at commit b9c1b5a, run once) is dead at ss_cold, where both benches print no figure, but the beta multiplier still starts from leakage at tt and ff_hot, where both print figures. The benches judge what they see correctly, so the case is kept as a miss of the test, not of the bench. It was not rerun with the 40/10 bias core.
    * - DR6
      - Rf drawn by squares comes out 9 % to 29 % high, and the cell row reads
        23.9 pF.
      - blocks cell_cm_typ
      - Rf sized from the kit's body equation, within 1 % at tt.
-     - Met. rf_10m_typ reads 10.001 Mohm and rf_1m_typ 0.99999 Mohm at tt (``signoff run signoff/doupatch.toml`` at commit b9c1b5a).
+     - Met. rf_10m_typ reads 10.001 Mohm and rf_1m_typ 0.99999 Mohm at tt in R2, on the extracted range network.
    * - DR7
      - The worst loop case is ff_hot on the 1 Mohm range with 10 pF, where the
        feedback zero moves up to 427 kHz.
      - degrades phase margin
      - GBW of at least 20 MHz at ff_hot as well as 15 MHz at ss_cold.
-     - Met on the schematic. tia_gbw_hot reads 21.9 MHz at ff_hot, and the loop bench reads 69.6 deg at ff_hot on the 1 Mohm range with 10 pF (``signoff run signoff/doupatch.toml`` at commit b9c1b5a). The loop bench uses voltage injection alone, which has not been compared with the two-injection result yet. At ss_cold on the 10 Mohm range it stops with an ngspice error, so phase_margin is on the pending list.
+     - Met. tia_gbw_hot reads 20.59 MHz at ff_hot on the extracted tia_opamp, and the loop bench reads 70.6 deg at ff_hot on the 1 Mohm range with 10 pF, in R2. The loop bench uses voltage injection alone, which has not been compared with a two-injection result in this project.
    * - DR8
      - ngspice drops the Rf temperature coefficient, so bandwidth at ss_cold
        and noise at ff_hot read optimistic.
      - degrades margin, hidden in CI
      - Budgets and the model carry the coefficient, crossings rerun with the
        sheet resistance scaled.
-     - Open. The range network bench reads the same Rf at 0 C and 70 C at the slow corner (11.50 Mohm), which shows the coefficient is dropped. The crossing runs with the sheet resistance scaled, and the model with the coefficient, have not been made.
+     - Done for the crossings. The range network bench reads the same Rf at 0 C and 70 C at the slow corner (11.50 Mohm), which shows the coefficient is dropped. The crossing runs scale Rf by +6.7 % at 0 C and -9.9 % at 70 C (see Crossings). The model with the coefficient is not built.
    * - DR9
      - Full scale is reachable only for vclamp near vref.
      - degrades margin
      - Linearity bench at vclamp = vref, usable current listed against vclamp.
-     - Open. The linearity bench runs at vclamp = vref (0.022 % at tt). The sweep of usable current against vclamp (make sweep) is not built.
+     - Open. The linearity bench runs at vclamp = vref (0.012 % to 0.022 % in R2). The sweep of usable current against vclamp (make sweep) is not built.
    * - DR10
      - The diffamp resistors, the 1/f exponent and the vclamp load were under
        counted in the budgets.
      - cosmetic
      - Budgets corrected.
-     - Partly done. The noise bench prints each block's share (at tt: tia 1.22 pA, range 2.88 pA, diffamp 1.20 pA, bias 1.23 pA). The check of the diffamp alone against sqrt(6 4kTR + 9 en^2) has not been run.
-
-Second reading
---------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 28 12 24 30
-
+     - Partly done. The noise bench prints each block's share (at tt in R2: tia 1.24 pA, range 2.88 pA, diffamp 1.20 pA, bias 0.30 pA). The check of the diffamp alone against sqrt(6 4kTR + 9 en^2) has not been run.
    * - Case
      - Failing case
      - Severity
@@ -109,11 +107,93 @@ Second reading
      - The bias bench adds runs with a cell current that drives tia_out to
        0.3 V and vdd - 0.3 V, and adds the change of the current through the
        unselected Rf to the bias current.
-     - Fixed in the bench, row open. The bias bench adds the cell-current runs, and the switch_leak row holds the range network alone at 70 C with its output side at 0.2 V and vdd - 0.2 V: 0.40 pA at ff_hot and 0.26 pA at ss_cold (``signoff run signoff/doupatch.toml`` at commit b9c1b5a). The channel bench does not yet converge at every point (see DR3).
+     - Fixed. The bias bench of DR13 holds ``out`` of the range network at 0.3 V, vclamp and vdd - 0.3 V. switch_leak reads 0.26 pA at ss_cold and 0.40 pA at ff_hot at 70 C in R2.
    * - SR2
      - A signed deviation passes a one-sided limit: a gm 26 % low prints -26
        and passes ``max = 20``, and a bias of -8 pA passes ``max = 5``.
      - blocks gm_flatness and input_bias
      - dev_pct, ib_pa and inl_pct are the largest absolute values over their
        sweeps and both ranges.
-     - Fixed. gm, bias and linearity print the largest absolute value over their sweeps and both ranges. The model bench, not built yet, carries the same rule for bw_err_pct on the pending list.
+     - Fixed. gm, bias and linearity print the largest absolute value over their sweeps and both ranges. The model bench, not built yet, carries the same rule for bw_err_pct on the pending list. This status is from commit b9c1b5a and still holds in R2.
+
+Review of the first cut
+-----------------------
+
+The first cut was measured against cases it was never tuned on, and one more
+reader took the revised plan for layout, model, faults and crossings through
+concrete cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR11
+     - ``enable_noisy_r`` set for every bench makes ngspice take the square
+       root of a negative body resistance at kilovolt Newton iterates, which
+       voided phase_margin, input_bias and three stretch rows.
+     - blocks phase_margin, input_bias and three stretch rows
+     - The noise bench is a command bench that runs ngspice with
+       ``-D enable_noisy_r`` on its own deck. No other bench sets the flag.
+     - Met. Every row prints a figure at every corner and sample in R2, and the check resistor holds within 0.001 % of 4kT/R. Damped source stepping stays in the channel benches, because plain Newton lands the range network on false points kilovolts away without the flag too (see the design failures).
+   * - DR12
+     - The bias block spent 1.23 pA of 3.57 pA at tt, with no budget line.
+     - degrades noise margin
+     - Every bias core, mirror and sink device is 40/10, which cuts their
+       flicker noise about five times. No filter was needed.
+     - Met. share_bias_pa reads 0.30 pA at tt, 0.27 pA at ss_cold and 0.35 pA at ff_hot, and noise_typ 3.37 pA, in R2.
+   * - DR13
+     - 0.2 pA across the selected Rf is 2 uV on 10 Mohm, below what reltol
+       1e-5 resolves, and tighter tolerances land on false points.
+     - blocks input_bias
+     - Port currents of range_network alone, ``in`` at vclamp and ``out`` at
+       0.3 V, vclamp and vdd - 0.3 V, both ranges, three vclamp values, plus
+       the current into tia_opamp's inn as a follower. With ``out`` at
+       vclamp the bias is the ``in`` port current. Across the swing it is the
+       current into the unselected branch, from the voltage over its measured
+       resistance, because the selected branch then carries signal.
+     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check is a listed miss: at ff_hot, 70 C, a second operating point at gmin 1e-15 lands at ``in`` = 1.19 V with tia_out at the rail, even at reltol 1e-6, and at the default gmin the solver adds about 1.65 pA a node (tried at commit d177979).
+   * - DR14
+     - The channel's own lag tau_f scales the fitted amplitude by
+       tau/(tau - tau_f), so a cell of tau near 75 us reads 6.5 % high.
+     - degrades cell_cm margin
+     - The fit multiplies the amplitude by (1 - tau_f/tau), with tau_f from
+       an ac analysis in the cell deck.
+     - Met. A synthetic 7.5 pF cell through a 5 us lag reads within 1 %, and without the correction more than 5 % high (unit tests). The cell bench reads 22.03 pF to 22.05 pF at tt in R2.
+   * - DR15
+     - The model applies Rf's temperature coefficient and the transistors
+       cannot, so the bandwidths differ by 11 % at ff_hot.
+     - blocks model_bw at ff_hot
+     - The coefficient is a model parameter, off for bw_err_pct.
+     - Open. The model is not built; model_bw is on the pending list.
+   * - DR16
+     - Once a block is drawn its extraction is simulated, so a fault that
+       patches only the schematic breaks LVS instead of a figure.
+     - blocks the faults check
+     - switch_reference patches ip/tia_opamp.spice and layout/tia_opamp.tcl
+       together and rebuilds the layout.
+     - Met for switch_reference, caught by gm_flatness in R2. The layout fault cf10_plates_swapped is caught by lvs of range_network in R2. cf10_tenfold waits for the model and is on the pending list.
+   * - DR17
+     - Extraction multiplies simulation time by the device count.
+     - degrades the CI aim
+     - Pair devices in four units of four 50 um fingers (PMOS) or two
+       25 um fingers (NMOS), each other device in the fewest fingers that
+       fit. The extracted tia_opamp has 151 devices against 73 in the
+       schematic. Magic's extraction as signoff makes it is fast enough, so
+       no own extraction is used.
+     - Met. R2 took 11 min 20 s for signoff/doupatch.toml and 72 s for the two analog configurations on 8 cores. The CPU time of each bench is in the README.
+   * - DR18
+     - The crossings understated the temperature coefficient.
+     - degrades margin
+     - Rf scaled by +6.7 % at 0 C and -9.9 % at 70 C in the crossing runs.
+     - Met. See doc/crossings.rst.
+   * - DR19
+     - The clamp error ``in - vclamp`` moves with the command, which shows as
+       false current on a command step.
+     - degrades the cell's Rm and the holding potential
+     - Report the clamp error and the command feedthrough in the datasheet.
+     - Open. make sweep and the datasheet are not built.

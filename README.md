@@ -29,43 +29,99 @@ follow. The difference amplifier removes the command from the TIA output, so
 
 ## Results
 
-| Row | What | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|---|
-| noise | input-referred noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF | at most 6 pA | 4.20 pA | ff_hot (3.16 to 4.20) | met |
-| noise_typ | noise at tt (stretch) | at most 4 pA | 3.57 pA | tt | met |
-| bw_10m | -3 dB bandwidth, 10 Mohm, 4 pF | at least 20 kHz | 28.0 kHz | ss_cold (28.0 to 48.1) | met |
-| bw_1m | -3 dB bandwidth, 1 Mohm, 4 pF | at least 200 kHz | 278 kHz | ss_cold (278 to 509) | met |
-| phase_margin | loop phase margin, both ranges, 4 and 10 pF, vclamp 0.3 V to vdd - 0.3 V | at least 55 deg | 69.6 deg on 10 of 12 runs | ff_hot, 1 Mohm, 10 pF | not measured at ss_cold on 10 Mohm (pending) |
-| gm_flatness | input-pair gm deviation over common mode | at most 20 % | 4.43 % | tt (4.17 to 4.43) | met |
-| input_bias | input bias at 70 C with switch leakage | at most 5 pA | 0.10 to 0.51 pA at 12 of 14 points | ff_hot | not measured, most points do not converge at ss_cold (pending) |
-| supply_current | supply current, idle | at most 850 uA | 641 uA | tt | met |
-| cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, 10 samples | 20.9 to 23.1 pF | 22.30 to 22.57 pF | tt | met |
-| cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 18.95 to 25.99 pF | ff_hot, ss_cold | met |
-| startup | settling after a 1 us and a 1 ms supply ramp | at most 500 us | 107 us | ss_cold (49 to 107) | met |
-| diffamp_margin | difference amplifier phase margin | at least 55 deg | 62.6 deg | ff_hot (62.6 to 73.0) | met |
-| model_bw | model bandwidth against the transistors | at most 10 % | none |  | model not built (pending) |
-| nonlinearity | nonlinearity over +-100 nA (stretch) | at most 0.1 % | 0.109 % | ff_hot (0.022 at tt) | missed at ff_hot, not measured at ss_cold |
-| offset_sigma | output offset, mismatch sigma (stretch) | reported | none | tt, 20 samples | one sample of 20 failed, no figure |
-| range_ratio_sigma | range ratio, relative sigma (stretch) | reported | none | tt, 20 samples | four samples of 20 failed, no figure |
-| rf_10m_typ | 10 Mohm Rf, range_network alone | 9.9 to 10.1 Mohm | 10.001 Mohm | tt | met |
-| rf_1m_typ | 1 Mohm Rf, range_network alone | 0.99 to 1.01 Mohm | 0.99999 Mohm | tt | met |
-| switch_leak | unselected-range current at 70 C, range_network alone | at most 1 pA | 0.40 pA | ff_hot | met |
-| tia_gbw | tia_opamp GBW, lowest over common mode | at least 15 MHz | 21.9 MHz | ff_hot (21.9 to 22.6) | met |
-| tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 21.9 MHz | ff_hot | met |
-| tia_follower_margin | tia_opamp follower margin into 5 pF | at least 60 deg | 61.4 deg | ff_hot (61.4 to 67.4) | met |
+| Row | What | Limit | Worst figure | Where (range over corners) | Source | Status |
+|---|---|---|---|---|---|---|
+| noise | input-referred noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF | at most 6 pA | 3.93 pA | ff_hot (2.98 to 3.93) | extracted core | met |
+| noise_typ | noise at tt (stretch) | at most 4 pA | 3.37 pA | tt | extracted core | met |
+| bw_10m | -3 dB bandwidth, 10 Mohm, 4 pF | at least 20 kHz | 26.3 kHz | ss_cold (26.3 to 44.6) | extracted core | met |
+| bw_1m | -3 dB bandwidth, 1 Mohm, 4 pF | at least 200 kHz | 263 kHz | ss_cold (263 to 473) | extracted core | met |
+| phase_margin | loop phase margin, both ranges, 4 and 10 pF, vclamp 0.3 V to vdd - 0.3 V, 12 cases of 9 points | at least 55 deg | 70.6 deg | ff_hot, 1 Mohm, 10 pF (70.6 to 89.6) | extracted core | met |
+| gm_flatness | input-pair gm deviation over common mode | at most 20 % | 4.45 % | tt (4.17 to 4.45) | extracted | met |
+| gm_flatness_mismatch | the same, ten mismatch samples at tt | at most 20 % | 4.95 % | tt sample 2 (4.08 to 4.95) | extracted | met |
+| input_bias | input bias at 70 C with switch leakage | at most 5 pA | 0.21 pA | ff_hot (0.20 to 0.21) | extracted range network, tia_opamp | met |
+| supply_current | supply current, idle | at most 850 uA | 649 uA | tt | extracted core | met |
+| cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, 10 samples | 20.9 to 23.1 pF | 22.18 pF | tt (21.96 to 22.18) | extracted core | met |
+| cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.34 pF | ss_cold (18.70 to 25.34) | extracted core | met |
+| startup | settling after a 1 us and a 1 ms supply ramp | at most 500 us | 109 us | ss_cold (52 to 109) | extracted core | met |
+| diffamp_margin | difference amplifier phase margin | at least 55 deg | 62.6 deg | ff_hot (62.6 to 73.0) | schematic | met |
+| model_bw | model bandwidth against the transistors | at most 10 % | none | | | model not built (pending) |
+| nonlinearity | nonlinearity over +-100 nA (stretch) | at most 0.1 % | 0.022 % | ss_cold (0.012 to 0.022) | extracted core | met |
+| offset_sigma | output offset, mismatch sigma (stretch) | reported | 2.98 mV | tt, 20 samples | extracted core | reported |
+| range_ratio_sigma | range ratio, relative sigma (stretch) | reported | 0.31 % | tt, 20 samples | extracted core | reported |
+| rf_10m_typ | 10 Mohm Rf, range_network alone | 9.9 to 10.1 Mohm | 10.001 Mohm | tt | extracted | met |
+| rf_1m_typ | 1 Mohm Rf, range_network alone | 0.99 to 1.01 Mohm | 0.99999 Mohm | tt | extracted | met |
+| switch_leak | unselected-range current at 70 C, range_network alone | at most 1 pA | 0.40 pA | ff_hot (0.26 to 0.40) | extracted | met |
+| tia_gbw | tia_opamp GBW, lowest over common mode | at least 15 MHz | 20.6 MHz | ff_hot (20.6 to 21.4) | extracted | met |
+| tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 20.6 MHz | ff_hot | extracted | met |
+| tia_follower_margin | tia_opamp follower margin into 5 pF | at least 60 deg | 62.9 deg | ff_hot (62.9 to 67.6) | extracted | met |
 
-Run: `bash .ci/run` (which calls `make test`, so `signoff run signoff/doupatch.toml`)
-on a fresh clone of commit 5d1f9c8, at the corners tt (3.3 V, 27 C), ss_cold
-(3.0 V, 0 C, resistors and capacitors high) and ff_hot (3.6 V, 70 C, low), with
-ten fixed-seed mismatch samples for cell_cm_typ and twenty for the sigma rows.
-Verdict SIGNOFF OPEN, in 5 min 21 s on 8 cores. The figures of
-phase_margin, input_bias, nonlinearity and the sigma rows that are given
-above come from the runs of that job that did finish. The rows from rf_10m_typ
-on are the project's own block checks.
+The figures come from `signoff run` of signoff/doupatch.toml,
+signoff/tia_opamp.toml and signoff/range_network.toml at commit 531e433, at
+the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors
+high) and ff_hot (3.6 V, 70 C, low), with fixed-seed mismatch samples where a
+row asks for them. "Extracted core" means that tia_opamp and range_network are
+simulated from their extracted layouts (capacitance only) and bias and diffamp
+from their schematics. The channel netlist keeps its two wire estimates
+between the blocks, on tia_out and on in. The rows
+from rf_10m_typ on are the project's own block checks. The verdict of
+doupatch.toml is SIGNOFF OPEN, with model_bw and the model's planted fault
+on the pending list, `signoff/pending`. tia_opamp.toml and
+range_network.toml print SIGNOFF PASS, with zero DRC errors and an LVS match.
 
-Every figure above comes from the schematic netlists, with estimated wire
-loads; no block is drawn yet, and the Verilog-A model is not built. Rows that
-are not met are on the pending list, `signoff/pending`, with their reason.
+Both planted faults that exist are caught: switch_reference (the current
+switch's gate on vss, in the schematic and the layout script together) fails
+gm_flatness, and cf10_plates_swapped (the 10 Mohm Cf placed mirrored, so its
+top plate faces fb10) fails LVS of range_network.
+
+## Layout
+
+| Cell | Area (signoff) | Target | Script |
+|---|---|---|---|
+| tia_opamp | 38447 um2 (195 x 197 um) | 200 x 200 um | layout/tia_opamp.tcl |
+| range_network | 10131 um2 (114 x 89 um) | 120 x 120 um | layout/range_network.tcl |
+
+Each script draws its cell in Magic from the kit's device generators and
+writes build/layout/CELL.gds. The PMOS and NMOS input pairs are
+common-centroid (ABBA over BAAB) in four units a device with a dummy finger at
+each row end. The PMOS pair sits in its own n-well on `ptail`, and the NMOS
+pair in an isolated p-well over deep n-well on `ntail`. The 14 and 15 switch
+mirror units share drains in two interleaved rows. In tia_opamp every net runs
+on one metal4 trunk at a height the script picks near its devices, reached by
+metal3 risers that the script places at the first free position along each
+device strap; there is no maze routing. The range network holds the forty
+10 Mohm and four 1 Mohm units in one row of 46, with the 1 Mohm units at
+positions 6, 17, 28 and 39 and a dummy unit at each end tied to the guard
+ring on vss. Both Cf capacitors face `in` with their top plates.
+
+![tia_opamp](doc/plots/tia_opamp.png)
+![range_network](doc/plots/range_network.png)
+
+The channel's area has not been estimated from a drawing, because bias and
+diffamp are not drawn.
+
+## CPU time
+
+Each bench's runs in the signoff/doupatch.toml run at commit 531e433, with
+eight runs at a time on 8 cores (so each run's wall time is stretched by the
+shared machine):
+
+| Bench | Runs | Longest run (s) | All runs (s) |
+|---|---|---|---|
+| noise | 3 | 24 | 51 |
+| ac | 3 | 13 | 27 |
+| loop | 12 | 103 | 442 |
+| gm | 13 | 108 | 1203 |
+| bias | 2 | 63 | 99 |
+| supply | 1 | 18 | 18 |
+| cell | 13 | 104 | 1255 |
+| startup | 3 | 167 | 487 |
+| linearity | 3 | 96 | 199 |
+| offset, ratio | 40 | 7 | 167 |
+| tia | 3 | 82 | 237 |
+| dloop, rf | 6 | 1 | 6 |
+
+The whole configuration took 11 min 20 s, of which the faults check was
+99 s, and the two analog configurations 72 s.
 
 ## Pins
 
@@ -85,32 +141,43 @@ current.
 
 ## Blocks
 
-| Cell | File | Content |
-|---|---|---|
-| bias | ip/bias.spice | beta multiplier on res_high_po, start-up that turns off, two 10 uA sinks |
-| tia_opamp | ip/tia_opamp.spice | complementary pairs with current switch, folded cascode, class-AB output, Miller MIM |
-| range_network | ip/range_network.spice | 10 Mohm and 1 Mohm res_xhigh_po with MIM Cf, transmission gates, range driver |
-| diffamp | ip/diffamp.spice | two-stage Miller op-amp, six matched 200 kohm res_high_po |
-| channel | ip/doupatch.spice | wires the blocks, included by the testbenches |
+| Cell | File | Layout | Content |
+|---|---|---|---|
+| bias | ip/bias.spice | not drawn | beta multiplier on res_high_po with 40/10 core devices, start-up that turns off, two 10 uA sinks |
+| tia_opamp | ip/tia_opamp.spice | layout/tia_opamp.tcl | complementary pairs with current switch, folded cascode, class-AB output, Miller MIM |
+| range_network | ip/range_network.spice | layout/range_network.tcl | 10 Mohm and 1 Mohm res_xhigh_po with MIM Cf, transmission gates, range driver |
+| diffamp | ip/diffamp.spice | not drawn | two-stage Miller op-amp, six matched 200 kohm res_high_po |
+| channel | ip/doupatch.spice | | wires the blocks, included by the testbenches |
 
 ## Using the project
 
 Two commands do all the set-up on a fresh machine:
 
     make typ     # start-up, both ranges and the model cell at tt, with plots in doc/plots
-    make test    # measurement tests, then signoff run on every configuration in signoff/
+    make test    # measurement tests, layouts, then signoff run on every configuration in signoff/
 
 Both install what they use (gnuplot, pytest) where it is missing. The project
 needs `signoff`, the sign-off command of this design flow, together with
-ngspice and the sky130A kit under `$PDK_ROOT`. `signoff run` prints its verdict
-on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+ngspice, Magic and the sky130A kit under `$PDK_ROOT`. `signoff run` prints its
+verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
+
+| Target | What it does |
+|---|---|
+| make layout | runs each layout/CELL.tcl in Magic and writes build/layout/CELL.gds |
+| make layout-plots | draws doc/plots/CELL.png from each layout (installs xvfb, xauth and netpbm where missing) |
+| make crossings | runs sweeps/crossings.toml, each block's shortest bench at the crossing corners, outside CI |
 
 While designing, one bench at one corner is run with
 
-    signoff sim signoff/doupatch.toml BENCH --corner tt
+    signoff sim signoff/doupatch.toml BENCH --corner tt -j 1
 
-Testbenches are plain ngspice decks in `benches/`. The measurements that read
-ngspice's raw files (noise integration, cell fit) are Python in `measure/` with
-their tests in `tests/`. Design failures met on the way are in
-`doc/failures.rst`, and the design review table in `doc/design_review.rst`.
+Testbenches are plain ngspice decks in `benches/`. The noise bench is a Tcl
+command, benches/noise.tcl, that writes its own deck and runs ngspice with
+`-D enable_noisy_r`, because the kit's res_xhigh_po body makes no noise
+without it and no other bench may set it. The measurements that read ngspice's
+raw files (noise integration, cell fit) are Python in `measure/` with their
+tests in `tests/`. The tests make the raw files they need at test time, with
+ngspice from the decks in tests/cases or synthetically, and none is committed.
+Design failures met on the way are in `doc/failures.rst`, the design review
+table in `doc/design_review.rst` and the crossing runs in `doc/crossings.rst`.
