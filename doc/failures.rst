@@ -264,3 +264,13 @@ cut, so the failure follows small circuit changes rather than the bias
 design. The resistor is now l = 27.6 um. A reloaded circuit (``reset``) before
 each analysis, as in the noise deck, makes every operating point repeat the
 checked one.
+
+Operating points from the transient fallback
+--------------------------------------------
+
+Damped source stepping still fails at a few points of the loop bench, and at
+the first point of the linearity bench under its reltol of 1e-5. ngspice then
+falls back to a transient from power-on, which by default stops after 10 us
+with the loop still slewing. The channel benches set that fallback to 1 ms
+(``optran 0 0 1 100n 1m 0``), well past the longest start-up of 109 us, so the
+fallback ends at the channel's settled state. signoff notes each such run.

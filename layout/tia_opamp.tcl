@@ -73,26 +73,15 @@ proc place {name x y} {
   dict set device($name) y $y
 }
 
-# devices left to right, tops aligned
-proc row {names left ytop gap} {
+# devices left to right, tops aligned at y, or bottoms with side bottom
+proc row {names left y gap {side top}} {
   global device
+  set sign [expr {$side eq "top" ? -1 : 1}]
   set x $left
   foreach name $names {
     set half [dict get $device($name) halfwidth]
     set x [expr {$x + $half}]
-    place $name $x [expr {$ytop - [dict get $device($name) halfheight]}]
-    set x [expr {$x + $half + $gap}]
-  }
-  return $x
-}
-
-proc rowbottom {names left ybottom gap} {
-  global device
-  set x $left
-  foreach name $names {
-    set half [dict get $device($name) halfwidth]
-    set x [expr {$x + $half}]
-    place $name $x [expr {$ybottom + [dict get $device($name) halfheight]}]
+    place $name $x [expr {$y + $sign * [dict get $device($name) halfheight]}]
     set x [expr {$x + $half + $gap}]
   }
   return $x
@@ -397,10 +386,10 @@ row {mirror2} 30 48.38 0
 
 # summing stage
 row {xm5 xm6 xm7 xm8 xmf1 xmab1} 2 123 2.5
-rowbottom {xm9 xm10 xm11 xm12 xmf2 xmab2} 30 2 1.5
+row {xm9 xm10 xm11 xm12 xmf2 xmab2} 30 2 1.5 bottom
 
 # references, right
-rowbottom {mb2 mb5 mb13 mb19 mb4 mb8 mb9 mb11 mb12 mb17 mb18} 115 2 1.5
+row {mb2 mb5 mb13 mb19 mb4 mb8 mb9 mb11 mb12 mb17 mb18} 115 2 1.5 bottom
 row {mb0 mb1 mb3 mb7 mb10 mb16 mb6 mb14 mb15 mb20 mb21} 115 105 2.5
 
 # miller capacitors beside the output stage
