@@ -63,7 +63,7 @@ First reading
      - Settling timed from vdd at 90 %, figures printed only when out ends
        near vref, both bias sinks within a factor of two of 10 uA and the
        start-up branch under 1 % of the bias.
-     - Bench built; the planned test is a listed miss. A copy with the start-up injector's gate tied off (``signoff sim ... startup supply`` at commit b9c1b5a, run once) is dead at ss_cold, where both benches print no figure, but the beta multiplier still starts from leakage at tt and ff_hot, where both print figures. The benches judge what they see correctly, so the case is kept as a miss of the test, not of the bench. It was not rerun with the 40/10 bias core.
+     - Met. A copy of commit de3aa8b with the start-up injector's gate tied to vss (``signoff sim ... startup`` and ``supply`` at each corner, run once) stays dead at tt, ss_cold and ff_hot with the 40/10 bias core, with both sinks under 2.1 pA, and neither bench prints a figure. With the first cut's 8/2 core the beta multiplier had started from leakage at tt and ff_hot.
    * - DR6
      - Rf drawn by squares comes out 9 % to 29 % high, and the cell row reads
        23.9 pF.
@@ -156,7 +156,7 @@ concrete cases.
        vclamp the bias is the ``in`` port current. Across the swing it is the
        current into the unselected branch, from the voltage over its measured
        resistance, because the selected branch then carries signal.
-     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check is a listed miss: at ff_hot, 70 C, a second operating point at gmin 1e-15 lands at ``in`` = 1.19 V with tia_out at the rail, even at reltol 1e-6, and at the default gmin the solver adds about 1.65 pA a node (tried at commit d177979).
+     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check, the input_bias_loop row, takes its operating point from 1 ms of power-on transient alone at gmin 1e-15 and reltol 1e-7, because every dc method lands on a false point there. It reads 0.223 pA at ss_cold and 0.165 pA at ff_hot, 70 C, 10 Mohm, vclamp at vref, against block sums of 0.194 pA at both points, so within 15 % (``signoff sim signoff/doupatch.toml biasloop`` at commit de3aa8b; 2 ms of transient reads the same at ff_hot).
    * - DR14
      - The channel's own lag tau_f scales the fitted amplitude by
        tau/(tau - tau_f), so a cell of tau near 75 us reads 6.5 % high.

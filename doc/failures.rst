@@ -195,8 +195,9 @@ One closed-loop channel point was to confirm the block sum of the input bias.
 At ff_hot, 70 C, the first operating point at ngspice's defaults holds ``in``
 at vclamp, but any second operating point with gmin 1e-15, even at reltol
 1e-6, lands at ``in`` = 1.19 V with tia_out at the rail, and gmin at its
-default adds 1.65 pA a junction node. The cross-check is not made (see the
-design review, DR13).
+default adds 1.65 pA a junction node. The cross-check now skips every dc
+method (``optran 0 0 0 100n 1m 0``) and takes the end of 1 ms of power-on
+transient at gmin 1e-15 and reltol 1e-7 as its operating point.
 
 Sheet resistance that a corner cannot move
 ------------------------------------------

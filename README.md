@@ -39,6 +39,7 @@ follow. The difference amplifier removes the command from the TIA output, so
 | gm_flatness | input-pair gm deviation over common mode | at most 20 % | 4.45 % | tt (4.17 to 4.45) | extracted | met |
 | gm_flatness_mismatch | the same, ten mismatch samples at tt | at most 20 % | 4.95 % | tt sample 2 (4.08 to 4.95) | extracted | met |
 | input_bias | input bias at 70 C with switch leakage | at most 5 pA | 0.21 pA | ff_hot (0.20 to 0.21) | extracted range network, tia_opamp | met |
+| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref (cross-check) | at most 5 pA | 0.22 pA | ss_cold (0.17 to 0.22) | extracted core | met |
 | supply_current | supply current, idle | at most 850 uA | 649 uA | tt | extracted core | met |
 | cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, 10 samples | 20.9 to 23.1 pF | 22.18 pF | tt (21.96 to 22.18) | extracted core | met |
 | cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.34 pF | ss_cold (18.70 to 25.34) | extracted core | met |
