@@ -12,7 +12,8 @@ Unless a status says otherwise, figures come from ``signoff run`` of
 signoff/doupatch.toml, signoff/tia_opamp.toml and signoff/range_network.toml
 at commit 531e433 (run R2 below). In R2 tia_opamp and range_network are
 simulated from their extracted layouts and bias and diffamp from their
-schematics.
+schematics. ``bash .ci/run`` on a fresh clone of commit 7fa1bd9 gave the same
+figures for every row of R2.
 
 First reading
 -------------

@@ -29,7 +29,7 @@ set grid
 set key top right
 
 set output "@DIR@/startup.png"
-set title "start-up at tt, schematic"
+set title "start-up at tt, extracted core"
 set xlabel "time (us)"
 set ylabel "voltage (V)"
 plot "@STARTUP@" every ::1 using ($1*1e6):2 with lines title "vdd, 1 us ramp", \
@@ -37,7 +37,7 @@ plot "@STARTUP@" every ::1 using ($1*1e6):2 with lines title "vdd, 1 us ramp", \
      "@SLOW@" every ::1 using ($1*1e6):3 with lines title "out, 1 ms ramp"
 
 set output "@DIR@/transimpedance.png"
-set title "transimpedance at tt, 4 pF electrode, schematic"
+set title "transimpedance at tt, 4 pF electrode, extracted core"
 set logscale x
 set xlabel "frequency (Hz)"
 set ylabel "|vout/iin| (dB ohm)"
@@ -46,7 +46,7 @@ plot "@AC10@" every ::1 using 1:(20*log10($2)) with lines title "10 Mohm range",
 unset logscale x
 
 set output "@DIR@/cell.png"
-set title "model cell, 10 mV step on the 10 Mohm range at tt, schematic"
+set title "model cell, 10 mV step on the 10 Mohm range at tt, extracted core"
 set xlabel "time after the step (us)"
 set ylabel "current into the cell (pA)"
 set xrange [-20:1200]

@@ -56,9 +56,11 @@ follow. The difference amplifier removes the command from the TIA output, so
 | tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 20.6 MHz | ff_hot | extracted | met |
 | tia_follower_margin | tia_opamp follower margin into 5 pF | at least 60 deg | 62.9 deg | ff_hot (62.9 to 67.6) | extracted | met |
 
-The figures come from `signoff run` of signoff/doupatch.toml,
-signoff/tia_opamp.toml and signoff/range_network.toml at commit 531e433, at
-the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors
+The figures come from `bash .ci/run` (which calls `make test`, so the unit
+tests, `make layout` and `signoff run` on signoff/doupatch.toml,
+signoff/range_network.toml and signoff/tia_opamp.toml) on a fresh clone of
+commit 7fa1bd9 with an empty HOME, which exited 0 in 11 min 30 s on 8 cores,
+at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors
 high) and ff_hot (3.6 V, 70 C, low), with fixed-seed mismatch samples where a
 row asks for them. "Extracted core" means that tia_opamp and range_network are
 simulated from their extracted layouts (capacitance only) and bias and diffamp
@@ -102,7 +104,7 @@ diffamp are not drawn.
 
 ## CPU time
 
-Each bench's runs in the signoff/doupatch.toml run at commit 531e433, with
+Each bench's runs in a `signoff run signoff/doupatch.toml -j 8` at commit 531e433, whose figures equal those of the CI run, with
 eight runs at a time on 8 cores (so each run's wall time is stretched by the
 shared machine):
 
