@@ -124,7 +124,9 @@ shared machine):
 | dloop, rf | 6 | 1 | 6 |
 
 The whole configuration took 11 min 20 s, of which the faults check was
-99 s, and the two analog configurations 72 s.
+99 s, and the two analog configurations 72 s. The biasloop bench came later;
+one of its two runs takes 80 s alone (`signoff sim ... biasloop --corner
+ff_hot -j 1`).
 
 ## Pins
 
