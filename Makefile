@@ -42,6 +42,7 @@ layout-plots: layout
 crossings: layout
 	@mkdir -p build/crossings
 	sed 's/ l=79.32/ l={0.0592+79.2608*rftc}/' ip/range_network.spice > build/crossings/range_network.spice
+	@test $$(grep -c rftc build/crossings/range_network.spice) -eq 44 || { echo "Rf units not scaled in build/crossings/range_network.spice"; exit 1; }
 	$(SIGNOFF) run sweeps/crossings.toml
 
 unit: pytest
