@@ -33,8 +33,6 @@ set worst = 0
 set alive = 1
 
 foreach rsel 0 1
-  let x = $rsel * $vd
-  alter vrngb dc = $&x
   foreach vi 0.3 0 -0.3
     if $vi < 0
       let x = $vd + $vi
