@@ -15,8 +15,8 @@ rleak m vref 1e15
 * ac probe for the channel's own lag
 iac 0 in dc 0 ac 1
 
-* start the range network at vclamp, away from the false points kilovolts off
-.nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref} v(m)={vref}
+* the membrane starts at vclamp with the range network
+.nodeset v(m)={vref}
 
 .control
 set num_threads=1

@@ -9,6 +9,9 @@ xdut vdd 0 in vcl vref rng out doupatch
 * kilovolts away, so the operating point comes from damped source stepping
 .options noopiter gminsteps=0 nodedamping
 
+* start the range network at vclamp, away from the false points kilovolts off
+.nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref}
+
 * source impedances
 rsup vsup vdd 1
 rcls vcls vcl 1k

@@ -12,9 +12,6 @@ iin 0 in dc 0 pwl(0 0 200u 0 210u -100n 300u -100n 310u -75n 400u -75n 410u -50n
 * so the levels are one slow transient
 .options reltol=1e-5 vntol=1e-8
 
-* start the range network at vclamp, away from the false points kilovolts off
-.nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref}
-
 .control
 set num_threads=1
 

@@ -4,9 +4,6 @@ doupatch output offset at zero input current, 10 Mohm range
 vsup vsup 0 {vdd}
 vcls vcls 0 {vref}
 
-* start the range network at vclamp, away from the false points kilovolts off
-.nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref}
-
 .control
 set num_threads=1
 

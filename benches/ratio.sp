@@ -7,9 +7,6 @@ vcls vcls 0 {vref}
 
 iin 0 in dc 0 ac 1
 
-* start the range network at vclamp, away from the false points kilovolts off
-.nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref}
-
 .control
 set num_threads=1
 
