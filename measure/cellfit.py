@@ -1,35 +1,3 @@
-"""Model-cell parameters from the channel's response to a 10 mV command step.
-
-Inputs, in the run folder $SIGNOFF_DIR: cell_noleak.raw and cell_leak.raw, each
-a transient plot with the vectors time, v(out) (channel output), v(vref) and
-v(vcl) (the channel's vclamp pin). Each record holds exactly one step of about
-10 mV on the vclamp source, up or down, and runs on for at least 1.13 ms after it.
-
-The step time is where v(vcl) crosses halfway between its levels before and
-after, and dV is the difference of those levels. The channel gives
-vout - vref = iin Rf with iin flowing into the pin, so the current into the
-cell is I = -(v(out) - v(vref))/Rnom, with Rnom = 10 Mohm, taken relative to
-its mean over the 20 us before the step.
-
-I(t) = Iss + (I0 - Iss) exp(-(t - t_step)/tau) is fitted from 30 us after the
-step to the end of the record: a search over tau, with Iss and I0 from linear
-least squares at each tau. Then Rs = dV/I0, Rm = dV/Iss - Rs and
-Cm = tau (Rs + Rm)/(Rs Rm). Signed dV and I are used throughout, so a downward
-step gives the same cell.
-
-The channel passes the cell current through its own first-order lag, tau_f,
-which scales the fitted amplitude I0 - Iss by tau/(tau - tau_f). The amplitude
-is therefore multiplied by (1 - tau_f/tau) before Rs is taken. tau_f comes from
-the deck's ac analysis as the first value of the vector `tauf` (s) in each
-record; ngspice pads that scalar with zeros when it writes the plot.
-
-A record fails when a vector is missing, tau_f is not positive or exceeds a
-third of tau, the time is not increasing, the step
-is not one step of 9 to 11 mV, the fit window is shorter than 1.1 ms, the fit
-does not converge or leaves a residual above 3 % of the exponential's size, or
-a result is not positive.
-"""
-
 import math
 import os
 import sys

@@ -1,39 +1,3 @@
-"""Input-referred noise of the channel, 1 Hz to 5 kHz, from ngspice .noise spectra.
-
-Inputs, in the run folder $SIGNOFF_DIR, with the corner temperature in $SIGNOFF_TEMP (deg C):
-
-| File | Plot | Vectors |
-|---|---|---|
-| chan.raw | noise spectrum of the channel, `write chan.raw` in the noise1 plot of a `.noise` with the pts-per-summary argument set | frequency, inoise_spectrum (A/rtHz), onoise_spectrum (V/rtHz), the per-device contributions onoise* (V/rtHz); optional gain (V/A) |
-| check.raw | noise spectrum of a lone res_xhigh_po of Rf's geometry, fed by a current source, output its own node | frequency, inoise_spectrum, onoise_spectrum, rcheck (ohm) |
-
-Both spectra must span 1 Hz to 5 kHz. `rcheck` is the check resistor's DC
-resistance; only its first value is read, because ngspice pads a scalar vector
-with zeros (`let rcheck = 10e6` in the noise1 plot before the write). The
-transfer of the check plot (onoise/inoise at its lowest point in the band) must
-agree with rcheck within 2 %.
-
-The check resistor's current noise power, inoise^2, must lie within 5 % of
-4kT/rcheck at every point of the band, or the run fails: this shows that the
-kit's poly resistor bodies are noisy (enable_noisy_r). check_err_pct is the
-worst relative error of that power.
-
-The kit can give a device a negative noise power, which ngspice writes as a
-negative or nan density. Only leaf contributions are summed (a device's own
-total is left out wherever its parts are listed), a negative or nan leaf counts
-as zero, and the input-referred power density at each point is the larger of
-inoise^2 and the sum of the leaves divided by the squared gain. The gain is the
-`gain` vector where the deck writes one, else onoise/inoise. A written gain
-must agree with onoise/inoise within 2 % wherever that ratio is finite, or the
-ac and noise analyses ran at different operating points and the run fails.
-The power density is integrated by the trapezoid rule over frequency.
-
-Blocks are recognised by the first instance name along a contribution's path
-that starts with xtia, xrange, xdiff or xbias (share_tia_pa, share_range_pa,
-share_diffamp_pa, share_bias_pa). The rest, such as the bench's own source
-resistors, is share_other_pa. A block without any contribution prints no share.
-"""
-
 import math
 import os
 import sys

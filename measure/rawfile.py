@@ -1,15 +1,3 @@
-"""Reader for ngspice raw files.
-
-read(path) returns the file's plots in order. Each Plot has the title, the plot
-name, whether it is complex, the variable names in file order, and `vectors`,
-a dict from name to a numpy array (float64, or complex128 for a complex plot).
-Binary and ASCII files are read, real and complex alike, several plots a file.
-
-A file whose header is incomplete, whose counts disagree with its variable
-list, whose data is short or has bytes left over, or whose values do not parse
-raises RawError.
-"""
-
 import numpy as np
 
 

@@ -37,7 +37,7 @@ def write_real(path, plotname, columns, binary=True):
             file.write(("\n".join(lines) + "\n").encode())
 
 
-# ngspice decks of tests/cases, with the options each run needs
+# decks and their ngspice options
 DECKS = (
     ("ideal_r.sp", ()),
     ("kit_r.sp", ("-D", "enable_noisy_r")),

@@ -186,3 +186,132 @@ tests in `tests/`. The tests make the raw files they need at test time, with
 ngspice from the decks in tests/cases or synthetically, and none is committed.
 Design failures met on the way are in `doc/failures.rst`, the design review
 table in `doc/design_review.rst` and the crossing runs in `doc/crossings.rst`.
+
+## Measurements
+
+The scripts in `measure/` read the raw files that a bench leaves in its run
+folder, `$SIGNOFF_DIR`, and print their figures as `name = value` lines. A
+script that cannot measure writes its reason to standard error, prints no
+further figure and exits 1, which fails the bench.
+
+| Script | Run by | Reads |
+|---|---|---|
+| measure/noise.py | the noise bench, at the end of benches/noise.tcl | chan.raw, check.raw and `$SIGNOFF_TEMP` |
+| measure/cellfit.py | the cell bench, as its `post` command | cell_noleak.raw, cell_leak.raw |
+| measure/rawfile.py | both scripts and the tests | any ngspice raw file |
+
+### Raw files
+
+measure/rawfile.py reads ngspice raw files, binary or ASCII, real or complex,
+with one or several plots to a file. `read(path)` returns the plots in file
+order, each with its title, plot name, whether it is complex, the variable
+names in file order and the vectors as numpy arrays (float64, or complex128 in
+a complex plot). Names are lower-cased and looked up regardless of case.
+`load(path)` also turns a file that cannot be opened into a RawError. A file
+raises RawError when its header is cut or not text, lacks Title, Plotname or
+Flags, has flags that are neither real nor complex, a count that is not a
+positive number or disagrees with the variable list, a variable line out of
+order or a repeated name, data that is short or leaves bytes over, or a value
+that does not parse. Asking a plot for a vector it lacks raises RawError too.
+
+### Noise
+
+measure/noise.py reads two noise spectra from the run folder:
+
+| File | Plot | Vectors |
+|---|---|---|
+| chan.raw | noise spectrum of the channel, `write chan.raw` in the noise1 plot of a `.noise` with the pts-per-summary argument set | frequency, inoise_spectrum (A/rtHz), onoise_spectrum (V/rtHz), the per-device contributions onoise* (V/rtHz), optionally gain (V/A) |
+| check.raw | noise spectrum of a lone res_xhigh_po of Rf's geometry, fed by a current source, output at its own node | frequency, inoise_spectrum, onoise_spectrum, rcheck (ohm) |
+
+In each file it takes the first plot that holds frequency, inoise_spectrum and
+onoise_spectrum. That plot must be real, with frequency increasing and
+spanning 1 Hz to 5 kHz. `$SIGNOFF_TEMP` gives the corner temperature in deg C,
+a number from -100 to 200.
+
+rcheck is the check resistor's DC resistance. Only its first value is read,
+because ngspice pads a scalar vector with zeros (the deck runs
+`let rcheck = 10e6`, or the measured value, in the noise1 plot before the
+write). In the band the check resistor's inoise must be positive and finite
+and its onoise finite, and its transfer, onoise/inoise at the lowest point of
+the band, must agree with rcheck within 2 %. Its current noise power,
+inoise^2, must lie within 5 % of 4kT/rcheck at every point of the band, or the
+run fails; this shows that the kit's poly resistor bodies are noisy
+(enable_noisy_r).
+
+The channel's gain is the gain vector where the deck writes one, else
+onoise/inoise, and it must be finite and positive at every point of the band.
+A written gain must agree with onoise/inoise within 2 % wherever that ratio is
+finite and positive, or the ac and noise analyses ran at different operating
+points and the run fails. The kit can give a device a negative noise power,
+which ngspice writes as a negative or nan density. So only leaf contributions
+are summed (a device's own total is left out wherever its parts are listed), a
+negative or nan leaf counts as zero at that point, and the input-referred
+power density S(f) at each point is the larger of inoise^2 and the sum of the
+leaves divided by the squared gain. A spectrum without per-device
+contributions, or with S zero throughout, fails. S is integrated from 1 Hz to
+5 kHz by the trapezoid rule over frequency, interpolated linearly to the band
+edges.
+
+A contribution belongs to a block by the first instance name along its path
+that starts with xtia, xrange, xdiff or xbias. The rest, such as the bench's
+own source resistors, is other. A block without any contribution prints no
+share, and a line saying so.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| check_err_pct | % | worst signed error of the check resistor's inoise^2 against 4kT/rcheck in the band, printed also when it breaks the 5 % bound |
+| in_rms_pa | pA | rms input noise, the integral of S from 1 Hz to 5 kHz; rows noise and noise_typ |
+| share_tia_pa, share_range_pa, share_diffamp_pa, share_bias_pa, share_other_pa | pA | rms of each block's leaves over the band |
+| dropped_contributions | | leaves that were negative or nan somewhere in the band |
+
+### Cell fit
+
+measure/cellfit.py reads cell_noleak.raw and cell_leak.raw, the channel's
+response to a 10 mV command step into the model cell without and with its
+leak. In each it takes the first plot that holds these vectors:
+
+| Vector | Meaning |
+|---|---|
+| time | s, increasing |
+| v(out) | channel output |
+| v(vref) | output reference |
+| v(vcl) | the channel's vclamp pin |
+| tauf | the channel's first-order lag tau_f in s, from the deck's ac analysis; only the first value is read, because ngspice pads the scalar with zeros |
+
+The plot must be real and every vector finite. Each record holds exactly one
+step of about 10 mV on the vclamp source, up or down, at least 25 us after its
+start, and runs on for at least 1.13 ms after it. The step time is where v(vcl)
+crosses halfway between its first and last values. The levels before and after
+are the means of v(vcl) over the 20 us ending 5 us before the step and from
+30 us after it to the end, and dV is their difference, which must be 9 to
+11 mV in size. Outside 5 us either side of the step, v(vcl) must stay within
+10 % of dV of its level.
+
+The channel gives vout - vref = iin Rf with iin flowing into the pin in, so the
+current into the cell is I = -(v(out) - v(vref))/Rnom with Rnom = 10 Mohm,
+taken relative to its mean over the 20 us ending 5 us before the step.
+I(t) = Iss + (I0 - Iss) exp(-(t - t_step)/tau) is fitted from 30 us after the
+step to the end of the record, on 4000 evenly spaced points, by a search over
+tau from 1e-4 of that window to the whole window, with Iss and I0 from linear
+least squares at each tau. The channel's lag scales the fitted amplitude
+I0 - Iss by tau/(tau - tau_f), so the amplitude is multiplied by
+(1 - tau_f/tau) before Rs = dV/I0, Rm = dV/Iss - Rs and
+Cm = tau (Rs + Rm)/(Rs Rm) are taken. Signed dV and I are used throughout, so
+a downward step gives the same cell.
+
+A record fails when a vector is missing, the step is not one clean step of 9
+to 11 mV, the fit window is shorter than 1.1 ms, the fit does not converge
+(best tau at an end of the search, tau above a third of the window, or an rms
+residual above 3 % of the exponential's amplitude), tau_f is not positive or
+not below a third of tau, or Rs or Rm is not positive.
+
+The script prints, for the record without leak and then for the one with it:
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| cm_pf | pF | cell capacitance Cm, once a record; rows cell_cm_typ and cell_cm |
+| rs_noleak_mohm, rs_leak_mohm | Mohm | series resistance Rs |
+| rm_noleak_mohm, rm_leak_mohm | Mohm | membrane resistance Rm |
+| tau_noleak_us, tau_leak_us | us | fitted time constant |
+| tauf_noleak_us, tauf_leak_us | us | channel lag applied |
+| dv_noleak_mv, dv_leak_mv | mV | signed step |
