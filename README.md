@@ -214,6 +214,20 @@ positive number or disagrees with the variable list, a variable line out of
 order or a repeated name, data that is short or leaves bytes over, or a value
 that does not parse. Asking a plot for a vector it lacks raises RawError too.
 
+spicelib's RawRead (spicelib 1.6.4) was tried in place of this parsing and
+failed 7 of the 75 measurement tests of the time, so the own reader stays.
+RawRead read every whole file right and raised on binary and ASCII files cut
+short, but it accepted garbled headers without an error: with No. Points
+lowered from 21 to 20 it silently returned 20 points and dropped the last one,
+in a binary and in an ASCII file alike; it returned the data unchanged when
+No. Variables said 8 against 7 listed variables, when a variable line carried
+the wrong index, and when Flags said "fancy". A file cut inside its header, or
+with `Binary:` misspelt, gave an empty list of plots rather than an error,
+which the trial turned into a failure itself. The other two failures are files
+cut short in their binary data, which RawRead rejected, but with a message
+("Not enough data in the binary section") that does not say short, as the test
+asks.
+
 ### Noise
 
 measure/noise.py reads two noise spectra from the run folder:
