@@ -12,6 +12,7 @@ F_LOW = 1.0
 F_HIGH = 5e3
 CHECK_LIMIT_PCT = 5.0
 GAIN_TOLERANCE = 0.02
+FIT_ROUNDOFF = 1e-9
 BLOCKS = (("tia", "xtia"), ("range", "xrange"), ("diffamp", "xdiff"), ("bias", "xbias"))
 
 
@@ -47,6 +48,35 @@ def integrate(frequency, power):
     grid = np.concatenate(([F_LOW], frequency[(frequency > F_LOW) & (frequency < F_HIGH)], [F_HIGH]))
     values = np.interp(grid, frequency, power)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def fit_spectrum(frequency, power, path=""):
+    inside = (frequency >= F_LOW * (1 - 1e-9)) & (frequency <= F_HIGH * (1 + 1e-9))
+    frequency, power = frequency[inside], power[inside]
+    if len(frequency) < 3:
+        raise MeasureError(f"{path}: {len(frequency)} points in the band, too few for the Sw + Sf/f fit")
+    if not (np.all(np.isfinite(power)) and np.all(power > 0)):
+        raise MeasureError(f"{path}: the Sw + Sf/f fit needs a positive density at every point of the band")
+
+    # relative residuals, scaled columns
+    scale = float(np.max(power))
+    lowest = float(frequency[0])
+    basis = np.column_stack((scale / power, scale * lowest / (frequency * power)))
+    solution, _, rank, _ = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)
+    if rank < 2:
+        raise MeasureError(f"{path}: the Sw + Sf/f fit is singular")
+    white, flicker = float(solution[0]) * scale, float(solution[1]) * scale * lowest
+
+    # a pure term may sit a roundoff below zero
+    if white < -FIT_ROUNDOFF * scale:
+        raise MeasureError(f"{path}: the Sw + Sf/f fit needs a negative white term, "
+                           f"Sw = {white * 1e30:.4g} fA^2/Hz, so S(f) is not white plus 1/f")
+    if flicker / lowest < -FIT_ROUNDOFF * scale:
+        raise MeasureError(f"{path}: the Sw + Sf/f fit needs a negative 1/f term, "
+                           f"Sf = {flicker * 1e30:.4g} fA^2, so S(f) is not white plus 1/f")
+    white, flicker = max(white, 0.0), max(flicker, 0.0)
+    rms = math.sqrt(white * (F_HIGH - F_LOW) + flicker * math.log(F_HIGH / F_LOW))
+    return white, flicker, rms
 
 
 def temperature():
@@ -144,7 +174,8 @@ def channel(path):
         members = [powers[name] for name in leaves if block_of(name) == block]
         if members:
             shares[block] = math.sqrt(integrate(frequency, np.sum(members, axis=0)))
-    return math.sqrt(integrate(frequency, total)), shares, dropped, len(leaves)
+    fit = fit_spectrum(frequency, total, path)
+    return math.sqrt(integrate(frequency, total)), shares, dropped, len(leaves), fit
 
 
 def main():
@@ -154,7 +185,7 @@ def main():
             raise MeasureError("SIGNOFF_DIR is not set")
         kelvin = temperature()
         error_pct = check_resistor(os.path.join(folder, "check.raw"), kelvin)
-        rms, shares, dropped, count = channel(os.path.join(folder, "chan.raw"))
+        rms, shares, dropped, count, (white, flicker, fit_rms) = channel(os.path.join(folder, "chan.raw"))
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -165,6 +196,9 @@ def main():
               file=sys.stderr)
         return 1
     print(f"in_rms_pa = {rms * 1e12:.4f}")
+    print(f"in_white_fa2hz = {white * 1e30:.4f}")
+    print(f"in_flicker_fa2 = {flicker * 1e30:.4f}")
+    print(f"in_fit_rms_pa = {fit_rms * 1e12:.4f}")
     for block, value in shares.items():
         print(f"share_{block}_pa = {value * 1e12:.4f}")
     for block, _ in BLOCKS:

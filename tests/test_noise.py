@@ -201,3 +201,46 @@ def test_gain_must_match_noise_transfer(tmp_path, factor, passes):
     code, figures, _ = run(tmp_path, modified(tmp_path, "ideal_r.raw", changes), "kit_r.raw")
     assert code == (0 if passes else 1)
     assert ("in_rms_pa" in figures) == passes
+
+
+SW = 1.657e-27
+SF = 2e-26
+
+
+def spectrum(folder, white, flicker):
+    plot = rawfile.read(case("ideal_r.raw"))[0]
+    frequency = plot["frequency"]
+    total = np.sqrt(white + flicker / frequency) * 10e6
+    changes = {"inoise_spectrum": total / 10e6, "onoise_spectrum": total, "onoise_r.xrange.r1": total,
+               "onoise_r.xrange.r1_thermal": total, "onoise_r.xrange.r1_1overf": 0 * total}
+    return modified(folder, "ideal_r.raw", changes)
+
+
+def test_fit_recovers_white_and_flicker(tmp_path):
+    code, figures, _ = run(tmp_path, spectrum(tmp_path, SW, SF), "kit_r.raw")
+    assert code == 0
+    assert figures["in_white_fa2hz"] == pytest.approx(SW * 1e30, rel=0.01)
+    assert figures["in_flicker_fa2"] == pytest.approx(SF * 1e30, rel=0.01)
+    rms = math.sqrt(SW * (5e3 - 1) + SF * math.log(5e3)) * 1e12
+    assert figures["in_fit_rms_pa"] == pytest.approx(rms, rel=0.01)
+
+
+def test_fit_of_white_spectrum(tmp_path):
+    code, figures, _ = run(tmp_path, "ideal_r.raw", "kit_r.raw")
+    assert code == 0
+    assert figures["in_white_fa2hz"] == pytest.approx((EXPECTED_PA**2 / (5e3 - 1)) * 1e6, rel=0.01)
+    assert abs(figures["in_flicker_fa2"]) < 1e-6 * figures["in_white_fa2hz"]
+    assert figures["in_fit_rms_pa"] == pytest.approx(EXPECTED_PA, rel=0.01)
+    frequency = np.geomspace(1, 6e3, 76)
+    white, flicker, _ = noise.fit_spectrum(frequency, np.full_like(frequency, SW))
+    assert white == pytest.approx(SW, rel=1e-9) and 0 <= flicker < 1e-9 * SW
+
+
+@pytest.mark.parametrize("white, flicker", [(SW, -0.05 * SW), (-SW / 2000, SF)])
+def test_fit_needing_negative_term_fails(tmp_path, white, flicker):
+    frequency = np.geomspace(1, 6e3, 76)
+    with pytest.raises(noise.MeasureError, match="negative"):
+        noise.fit_spectrum(frequency, white + flicker / frequency)
+    code, figures, error = run(tmp_path, spectrum(tmp_path, white, flicker), "kit_r.raw")
+    assert code == 1 and "in_rms_pa" not in figures
+    assert "negative" in error

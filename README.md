@@ -266,6 +266,15 @@ contributions, or with S zero throughout, fails. S is integrated from 1 Hz to
 5 kHz by the trapezoid rule over frequency, interpolated linearly to the band
 edges.
 
+For a Verilog-A model, S is also fitted with Sw + Sf/f over the spectrum's
+points from 1 Hz to 5 kHz, by least squares on relative residuals (each
+point's residual divided by its own S), so both ends of the band count. The
+fit needs at least three points and a positive S at each. A negative Sw or Sf
+fails the run, because the spectrum is then not white plus 1/f. The one
+allowance is roundoff: a coefficient whose term (Sf/f at the lowest point for
+Sf) lies less than 1e-9 of the largest S below zero counts as zero, as it does
+for a purely white spectrum.
+
 A contribution belongs to a block by the first instance name along its path
 that starts with xtia, xrange, xdiff or xbias. The rest, such as the bench's
 own source resistors, is other. A block without any contribution prints no
@@ -275,8 +284,16 @@ share, and a line saying so.
 |---|---|---|
 | check_err_pct | % | worst signed error of the check resistor's inoise^2 against 4kT/rcheck in the band, printed also when it breaks the 5 % bound |
 | in_rms_pa | pA | rms input noise, the integral of S from 1 Hz to 5 kHz; rows noise and noise_typ |
+| in_white_fa2hz | fA^2/Hz | Sw of the fit |
+| in_flicker_fa2 | fA^2 | Sf of the fit, the 1/f density at 1 Hz in fA^2/Hz |
+| in_fit_rms_pa | pA | rms of the fitted S over the band, sqrt(Sw (f2 - f1) + Sf ln(f2/f1)) |
 | share_tia_pa, share_range_pa, share_diffamp_pa, share_bias_pa, share_other_pa | pA | rms of each block's leaves over the band |
 | dropped_contributions | | leaves that were negative or nan somewhere in the band |
+
+On the extracted core at tt the fit gives Sw = 2120 fA^2/Hz and Sf = 1.12e5
+fA^2, and in_fit_rms_pa is 3.40 pA against 3.37 pA integrated. The channel's
+spectrum departs from the fitted one by up to 17 % (7 % rms) over the band,
+lying above it at 1 Hz and below it from 10 Hz to 100 Hz.
 
 ### Cell fit
 
