@@ -6,11 +6,12 @@ PLOTS := doc/plots
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test unit signoff layout layout-plots crossings gnuplot pytest clean
+.PHONY: typ test unit signoff layout layout-plots crossings record gnuplot pytest clean
 
 typ: gnuplot
 	$(SIGNOFF) sim signoff/doupatch.toml startup --corner tt
 	$(SIGNOFF) sim signoff/doupatch.toml ac --corner tt
+	$(SIGNOFF) sim signoff/doupatch.toml noise --corner tt
 	$(SIGNOFF) sim signoff/doupatch.toml cell --corner tt --samples 0
 	mkdir -p $(PLOTS)
 	tclsh scripts/plots.tcl $(SIM) $(PLOTS)
@@ -44,6 +45,13 @@ crossings: layout
 	sed 's/ l=79.32/ l={0.0592+79.2608*rftc}/' ip/range_network.spice > build/crossings/range_network.spice
 	@test $$(grep -c rftc build/crossings/range_network.spice) -eq 44 || { echo "Rf units not scaled in build/crossings/range_network.spice"; exit 1; }
 	$(SIGNOFF) run sweeps/crossings.toml
+
+# the model on the model cell for seconds, parameters from the model bench
+# at tt on the extracted core
+record: layout gnuplot
+	$(SIGNOFF) sim signoff/doupatch.toml model --corner tt -j 1
+	@mkdir -p doc/records
+	tclsh scripts/record.tcl $(SIM).model/spec/model/tt build/record $(PLOTS) doc/records/record.txt
 
 unit: pytest
 	$(PYTHON) -m pytest -q tests

@@ -67,6 +67,7 @@ setplot previous
 let gain = {$pac}.g
 settype notype gain
 write chan.raw
+wrdata spectrum.txt inoise_spectrum
 reset
 
 noise v(rchk) ichk dec 20 1 6k 1
@@ -78,7 +79,7 @@ write check.raw
 }]
 
 # stale results must not pass for this run's
-foreach name {noise.sp noise.log chan.raw check.raw} {
+foreach name {noise.sp noise.log chan.raw check.raw spectrum.txt} {
     file delete -- [file join $folder $name]
 }
 set file [open [file join $folder noise.sp] w]

@@ -21,9 +21,10 @@ set ac10 [need $simdir.ac/spec/ac/tt/ac_10m.txt]
 set ac1 [need $simdir.ac/spec/ac/tt/ac_1m.txt]
 set noleak [need $simdir.cell/spec/cell/tt/cell_noleak.txt]
 set leak [need $simdir.cell/spec/cell/tt/cell_leak.txt]
+set spectrum [need $simdir.noise/spec/noise/tt/spectrum.txt]
 
 set script [string map [list @DIR@ $plotdir @STARTUP@ $startup @SLOW@ $slow \
-    @AC10@ $ac10 @AC1@ $ac1 @NOLEAK@ $noleak @LEAK@ $leak] {
+    @AC10@ $ac10 @AC1@ $ac1 @NOLEAK@ $noleak @LEAK@ $leak @SPECTRUM@ $spectrum] {
 set terminal pngcairo size 640,400 font ",10"
 set grid
 set key top right
@@ -43,7 +44,17 @@ set xlabel "frequency (Hz)"
 set ylabel "|vout/iin| (dB ohm)"
 plot "@AC10@" every ::1 using 1:(20*log10($2)) with lines title "10 Mohm range", \
      "@AC1@" every ::1 using 1:(20*log10($2)) with lines title "1 Mohm range"
-unset logscale x
+
+set output "@DIR@/noise.png"
+set title "input current noise at tt, 10 Mohm range, 4 pF electrode, extracted core"
+set logscale xy
+set xlabel "frequency (Hz)"
+set ylabel "input noise (fA/rtHz)"
+set xrange [1:5e3]
+plot "@SPECTRUM@" using 1:($2*1e15) with lines title "channel", \
+     sqrt(4*1.380649e-23*300.15/10e6)*1e15 with lines dashtype 2 title "4kT/Rf of 10 Mohm"
+unset logscale xy
+set xrange [*:*]
 
 set output "@DIR@/cell.png"
 set title "model cell, 10 mV step on the 10 Mohm range at tt, extracted core"
