@@ -1,21 +1,9 @@
 set root [pwd]
+source $root/benches/run.tcl
 
 proc fail {message} {
     puts "error: model bench: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc spill {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
 }
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF} {
@@ -43,7 +31,7 @@ proc simulate {name text {flags ""}} {
     spill $folder/$name.sp $text
     set status [catch {exec sh -c "cd '$folder' && ngspice -b $flags $name.sp > $name.log 2>&1"} result options]
     set log [slurp $folder/$name.log]
-    set errors [regexp -all -inline -line -nocase {^\s*(?:error|fatal)\y.*$|^.*(?:simulation\(s\) aborted|interrupted due to error|timestep too small|out of range for|no such command|unable to open|undefined parameter).*$} $log]
+    set errors [ngspice_errors $log]
     foreach line $errors {
         puts "error: ngspice: [string trim $line]"
     }

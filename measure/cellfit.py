@@ -22,22 +22,27 @@ class MeasureError(Exception):
     pass
 
 
-def load(path):
+def transient(path, names):
     try:
         plots = rawfile.load(path)
     except rawfile.RawError as error:
         raise MeasureError(str(error)) from None
     for plot in plots:
-        if all(name in plot for name in ("time", "v(out)", "v(vref)", "v(vcl)", "tauf")):
+        if all(name in plot for name in names):
             if plot.is_complex:
                 raise MeasureError(f"{path}: the transient plot is complex")
-            vectors = [plot[name] for name in ("time", "v(out)", "v(vref)", "v(vcl)", "tauf")]
+            vectors = [plot[name] for name in names]
             if not all(np.all(np.isfinite(vector)) for vector in vectors):
                 raise MeasureError(f"{path}: a vector holds nan or inf")
             if np.any(np.diff(vectors[0]) <= 0):
                 raise MeasureError(f"{path}: time is not increasing")
-            return vectors[:4] + [float(vectors[4][0])]
-    raise MeasureError(f"{path}: no plot with time, v(out), v(vref), v(vcl) and tauf")
+            return vectors
+    raise MeasureError(f"{path}: no plot with {', '.join(names[:-1])} and {names[-1]}")
+
+
+def load(path):
+    vectors = transient(path, ("time", "v(out)", "v(vref)", "v(vcl)", "tauf"))
+    return vectors[:4] + [float(vectors[4][0])]
 
 
 def find_step(time, vcl, path):

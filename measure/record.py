@@ -7,7 +7,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cellfit  # noqa: E402
-import rawfile  # noqa: E402
 
 R_NOMINAL = 10e6
 STEP = 10e-3
@@ -19,24 +18,11 @@ GAP = 30e-6
 NOISE_TOLERANCE = 0.1
 
 
-class MeasureError(Exception):
-    pass
+MeasureError = cellfit.MeasureError
 
 
 def load(path):
-    try:
-        plots = rawfile.load(path)
-    except rawfile.RawError as error:
-        raise MeasureError(str(error)) from None
-    for plot in plots:
-        if all(name in plot for name in ("time", "v(out)", "v(vref)", "v(vcl)")) and not plot.is_complex:
-            vectors = [np.asarray(plot[name], dtype=float) for name in ("time", "v(out)", "v(vref)", "v(vcl)")]
-            if not all(np.all(np.isfinite(vector)) for vector in vectors):
-                raise MeasureError(f"{path}: a vector holds nan or inf")
-            if np.any(np.diff(vectors[0]) <= 0):
-                raise MeasureError(f"{path}: time is not increasing")
-            return vectors
-    raise MeasureError(f"{path}: no transient plot with time, v(out), v(vref) and v(vcl)")
+    return cellfit.transient(path, ("time", "v(out)", "v(vref)", "v(vcl)"))
 
 
 def band_rms(time, current, start, stop):
@@ -80,7 +66,7 @@ def measure(path, args):
     after = grid >= GAP
     try:
         tau, initial, steady = cellfit.fit_exponential(grid[after], average[after])
-    except cellfit.MeasureError as error:
+    except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     if not 0 < args.tauf < tau / 3:
         raise MeasureError(f"{path}: channel lag {args.tauf * 1e6:.3g} us against cell tau {tau * 1e6:.3g} us")

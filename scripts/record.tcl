@@ -7,6 +7,7 @@ if {$result eq ""} {
     exit 1
 }
 set root [pwd]
+source $root/benches/run.tcl
 set summary [open $result w]
 puts $summary "# written by make record (tclsh scripts/record.tcl $argv)"
 
@@ -24,20 +25,11 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
+proc need {path} {
     if {![file exists $path]} {
         fail "missing $path"
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc spill {path text} {
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
+    return [slurp $path]
 }
 
 # protocol
@@ -45,13 +37,12 @@ set quiet 1.0
 set width 20e-3
 set period 50e-3
 set pulses 20
-set stop [expr {$quiet + $pulses*$period}]
+set stop [format %g [expr {$quiet + $pulses*$period}]]
 set step 5e-6
 
 # model card and figures of the model run
-set card [string trim [slurp $modeldir/model.params]]
-note "model card of the tt run: $card"
-set log [slurp $modeldir/command.log]
+set card [string trim [need $modeldir/model.params]]
+set log [need $modeldir/command.log]
 foreach name {in_white_fa2hz in_flicker_fa2 in_rms_pa bw_10m_khz} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
         fail "the model run in $modeldir printed no $name"
@@ -64,6 +55,7 @@ set card [regsub {\ytc=0\y} $card {tc=1}]
 if {![string match "*tc=1*" $card]} {
     fail "the model card has no tc=0 to turn on"
 }
+note "model card of the tt run, coefficient on: $card"
 
 # noise sections
 # a held gaussian of sigma over step has the one-sided density 2 sigma^2 step;
@@ -82,7 +74,7 @@ for {set k 0} {$k < 9} {incr k} {
 }
 
 file mkdir $recorddir $plotdir
-set header [regexp -all -inline -line {^\.(?:param|temp).*$} [slurp $modeldir/header.spice]]
+set header [regexp -all -inline -line {^\.(?:param|temp).*$} [need $modeldir/header.spice]]
 foreach {label leak seed} {noleak 1e15 1 leak 100meg 2} {
     set folder $recorddir/$label
     file mkdir $folder
@@ -99,7 +91,7 @@ foreach {label leak seed} {noleak 1e15 1 leak 100meg 2} {
         fail "ngspice failed, see $folder/record.log"
     }
     set text [slurp $folder/record.log]
-    if {[regexp -line -nocase {^\s*(?:error|fatal)\y.*$|^.*(?:simulation\(s\) aborted|timestep too small|undefined parameter).*$} $text line]} {
+    foreach line [ngspice_errors $text] {
         fail "ngspice: [string trim $line], see $folder/record.log"
     }
     note "$label: done"
