@@ -98,9 +98,19 @@ set nwhite [expr {[figure $log in_white_fa2hz "the noise run"]*1e-30}]
 set nflicker [expr {[figure $log in_flicker_fa2 "the noise run"]*1e-30}]
 set noise_rms [figure $log in_rms_pa "the noise run"]
 
+# rf coefficient of the kit's res_xhigh_po body, tc1 = -1.47e-3 - 5e-7 rs,
+# with the sheet resistance rs of the corner's parameter file
+set header [slurp $env(SIGNOFF_HEADER)]
+if {![regexp {corner_factor=([-0-9.e]+)} $header -> factor]
+    || ![regexp -line {^\.include (\S*/parameters_res_\w+\.spice)$} $header -> resfile]
+    || ![regexp {sw_sky130_fd_pr__res_xhigh_po_rs = \{([-0-9.e]+)\+corner_factor\*([-0-9.e]+)\}} [slurp $resfile] -> base step]} {
+    fail "cannot read the res_xhigh_po sheet resistance of this corner from $env(SIGNOFF_HEADER)"
+}
+set tc1 [expr {-1.47e-3 - 5e-7*($base + $factor*$step)}]
+
 # model parameters, coefficient off
-set card [format ".model doupatch_channel doupatch rf10=%.6g cf10=%.6g rf1=%.6g cf1=%.6g gbw=%.6g cin=%.6g nwhite=%.6g nflicker=%.6g ileak=%.6g tleak=70 tdouble=%.6g tc=0" \
-    $rf10 $cf10 $rf1 $cf1 $gbw $cin $nwhite $nflicker $leak70 $tdouble]
+set card [format ".model doupatch_channel doupatch rf10=%.6g cf10=%.6g rf1=%.6g cf1=%.6g gbw=%.6g cin=%.6g nwhite=%.6g nflicker=%.6g ileak=%.6g tleak=70 tdouble=%.6g tc1=%.6g tc=0" \
+    $rf10 $cf10 $rf1 $cf1 $gbw $cin $nwhite $nflicker $leak70 $tdouble $tc1]
 spill $folder/model.params "$card\n"
 if {[catch {exec openvaf $root/model/doupatch.va -o $folder/doupatch.osdi 2>@1} result]} {
     puts $result
@@ -224,3 +234,4 @@ puts "in_rms_pa = $noise_rms"
 puts [format "leak70_pa = %.6g" [expr {$leak70*1e12}]]
 puts [format "leak27_pa = %.6g" [expr {$leak27*1e12}]]
 puts [format "leak_tdouble_k = %.4g" $tdouble]
+puts [format "tc1_ppmk = %.1f" [expr {$tc1*1e6}]]

@@ -56,13 +56,15 @@ end
 * every analysis starts from a reloaded circuit, as the checked op did
 reset
 
-* transimpedance at the noise points
-ac dec 20 1 6k
+* transimpedance at the noise points; ac spreads its points evenly up to the
+* stop frequency and noise steps by exactly a twentieth of a decade, so the
+* two grids meet only when the stop is a whole decade
+ac dec 20 1 10k
 let g = mag(v(out))
 set pac = $curplot
 reset
 
-noise v(out) iin dec 20 1 6k 1
+noise v(out) iin dec 20 1 10k 1
 setplot previous
 let gain = {$pac}.g
 settype notype gain
@@ -70,7 +72,7 @@ write chan.raw
 wrdata spectrum.txt inoise_spectrum
 reset
 
-noise v(rchk) ichk dec 20 1 6k 1
+noise v(rchk) ichk dec 20 1 10k 1
 setplot previous
 let rcheck = $rcheck
 write check.raw

@@ -275,3 +275,16 @@ falls back to a transient from power-on, which by default stops after 10 us
 with the loop still slewing. The channel benches set that fallback to 1 ms
 (``optran 0 0 1 100n 1m 0``), well past the longest start-up of 109 us, so the
 fallback ends at the channel's settled state. signoff notes each such run.
+
+The noise bench compared gains at different frequencies
+-------------------------------------------------------
+
+With the cf10_tenfold fault planted, the channel's 10 Mohm bandwidth fell to
+about 3.4 kHz, and the noise measurement failed its own check that the written
+ac gain agrees with onoise/inoise (4 % apart at 4 kHz), so the model bench
+stopped and the fault printed no figure. The cause was the bench, not the
+fault: ``ac dec 20 1 6k`` spreads its points evenly up to 6 kHz, while
+``noise ... dec 20 1 6k`` steps by exactly a twentieth of a decade, so the
+two grids drifted apart by up to 0.7 % in frequency and the gains parted where
+the response falls. Both analyses now stop at 10 kHz, a whole decade, where
+the grids meet. The typical corner's noise moved from 3.3705 pA to 3.369 pA.

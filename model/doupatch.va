@@ -14,8 +14,9 @@ module doupatch(vdd, vss, in, vclamp, vref, rng, out);
 
     // rf temperature coefficient, off unless tc = 1
     parameter integer tc = 0 from [0:1];
-    parameter real tc1 = -2.5e-3;
-    parameter real tnom = 27;
+    parameter real tc1 = -2.47e-3;
+    parameter real tc2 = 2.7e-6;
+    parameter real tnom = 25;
 
     // amplifier
     parameter real gbw = 20e6 from (0:inf);
@@ -38,7 +39,7 @@ module doupatch(vdd, vss, in, vclamp, vref, rng, out);
 
     analog begin
         celsius = $temperature - `P_CELSIUS0;
-        scale = (tc == 1) ? 1 + tc1*(celsius - tnom) : 1;
+        scale = (tc == 1) ? 1 + tc1*(celsius - tnom) + tc2*(celsius - tnom)*(celsius - tnom) : 1;
 
         // rng low selects 10 Mohm
         sel = 1/(1 + exp(-(V(rng, vss) - V(vdd, vss)/2)/vsel));

@@ -154,6 +154,45 @@ current.
 | diffamp | ip/diffamp.spice | not drawn | two-stage Miller op-amp, six matched 200 kohm res_high_po |
 | channel | ip/doupatch.spice | | wires the blocks, included by the testbenches |
 
+## Model
+
+model/doupatch.va is the channel as equations, compiled by OpenVAF for
+ngspice. The amplifier is one pole, a0 at dc and unity gain at gbw, driving
+the feedback Rf in parallel with Cf from `in` to the TIA output. The input
+capacitance cin, the input current noise (white plus 1/f) and the leakage sit
+on `in`, and the output is vclamp + vref - vtia as in the difference
+amplifier. rng selects the range through a smooth threshold at vdd/2.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| rf10, cf10, rf1, cf1 | feedback of each range | range_network alone (rf bench deck) at the corner |
+| gbw, cin | amplifier unity-gain frequency and input capacitance | tia_opamp alone (tia bench deck) at the corner |
+| a0 | dc gain | fixed at 1e5 |
+| nwhite, nflicker | input current noise density, white in A^2/Hz and 1/f at 1 Hz in A^2/Hz | the channel's .noise (the noise bench), fitted with Sw + Sf/f |
+| ileak, tleak, tdouble | leakage into `in` at tleak, doubling every tdouble kelvin | range_network's off-branch current at 70 C and 27 C |
+| tc, tc1, tc2, tnom | Rf's temperature coefficient, on when tc = 1 | the kit's res_xhigh_po body law that ngspice drops: tc1 = -1.47e-3 - 5e-7 rs with the corner's sheet resistance rs, tc2 = 2.7e-6, tnom = 25 C |
+
+The model bench, benches/model.tcl, runs those block decks through the corner
+and netlists that signoff gives it, writes the model card to model.params in
+its run folder, compiles the model there and computes both bandwidths with the
+coefficient off (bw_10m_khz, bw_1m_khz) and on (bw_10m_tc_khz, bw_1m_tc_khz).
+It then runs the transistor channel's ac deck at vclamp 0.3 V, vref and
+vdd - 0.3 V and prints bw_err_pct, the largest absolute error of the model's
+10 Mohm bandwidth against the three. The model_bw row holds it to 10 %, and
+the project's row model_bw_10m holds the model's own 10 Mohm bandwidth to
+20 kHz, which the planted fault cf10_tenfold breaks. The coefficient stays
+off for bw_err_pct because the transistors cannot show it.
+
+make record drives the model cell (10 Mohm, 22 pF parallel 1 Gohm, with and
+without a 100 Mohm leak) from the tt model card with the coefficient on, for
+2 s: 1 s at vref, then twenty +10 mV pulses of 20 ms every 50 ms. Input noise
+comes from seeded trrandom sources, a white one and nine Lorentzian sections
+two a decade from 0.3 Hz that sum to the 1/f density. measure/record.py
+averages the pulses, fits Cm and Rm as the cell bench does, and takes the rms
+of the first second from 1 Hz to 5 kHz, which must lie within 10 % of the
+noise row's figure. The result is doc/records/record.txt and the plot
+doc/plots/record.png.
+
 ## Using the project
 
 Two commands do all the set-up on a fresh machine:
@@ -172,6 +211,7 @@ means that everything that failed is on the pending list.
 | make layout | runs each layout/CELL.tcl in Magic and writes build/layout/CELL.gds |
 | make layout-plots | draws doc/plots/CELL.png from each layout (installs xvfb, xauth and netpbm where missing) |
 | make crossings | runs sweeps/crossings.toml, each block's shortest bench at the crossing corners, outside CI |
+| make record | the model bench at tt, then the model cell's 2 s record (doc/records/record.txt, doc/plots/record.png) |
 
 While designing, one bench at one corner is run with
 
@@ -198,7 +238,8 @@ further figure and exits 1, which fails the bench.
 |---|---|---|
 | measure/noise.py | the noise bench, at the end of benches/noise.tcl | chan.raw, check.raw and `$SIGNOFF_TEMP` |
 | measure/cellfit.py | the cell bench, as its `post` command | cell_noleak.raw, cell_leak.raw |
-| measure/rawfile.py | both scripts and the tests | any ngspice raw file |
+| measure/record.py | make record, through scripts/record.tcl | the record.raw of each record |
+| measure/rawfile.py | every script and the tests | any ngspice raw file |
 
 ### Raw files
 
