@@ -25,11 +25,11 @@ proc deck {bench {extra ""}} {
 }
 
 # runs ngspice on NAME.sp in the run folder and returns its log
-proc simulate {name text {flags ""}} {
+proc simulate {name text} {
     global folder
     file delete -- $folder/$name.log
     spill $folder/$name.sp $text
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b $flags $name.sp > $name.log 2>&1"} result options]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"}]
     set log [slurp $folder/$name.log]
     set errors [ngspice_errors $log]
     foreach line $errors {
