@@ -83,12 +83,12 @@ First reading
      - degrades margin, hidden in CI
      - Budgets and the model carry the coefficient, crossings rerun with the
        sheet resistance scaled.
-     - Done for the crossings. The range network bench reads the same Rf at 0 C and 70 C at the slow corner (11.50 Mohm), which shows the coefficient is dropped. The crossing runs scale Rf by +6.7 % at 0 C and -9.9 % at 70 C (see Crossings). The model with the coefficient is not built.
+     - Met. The range network bench reads the same Rf at 0 C and 70 C at the slow corner (11.50 Mohm), which shows the coefficient is dropped. The crossing runs scale Rf by +6.7 % at 0 C and -9.9 % at 70 C (see Crossings). The model carries the kit's body law (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C) as a parameter, and the model bench prints both bandwidths with it on; the datasheet lists them as estimates (@R3@).
    * - DR9
      - Full scale is reachable only for vclamp near vref.
      - degrades margin
      - Linearity bench at vclamp = vref, usable current listed against vclamp.
-     - Open. The linearity bench runs at vclamp = vref (0.012 % to 0.022 % in R2). The sweep of usable current against vclamp (make sweep) is not built.
+     - @DR9@
    * - DR10
      - The diffamp resistors, the 1/f exponent and the vclamp load were under
        counted in the budgets.
@@ -115,7 +115,7 @@ First reading
      - blocks gm_flatness and input_bias
      - dev_pct, ib_pa and inl_pct are the largest absolute values over their
        sweeps and both ranges.
-     - Fixed. gm, bias and linearity print the largest absolute value over their sweeps and both ranges. The model bench, not built yet, carries the same rule for bw_err_pct on the pending list. This status is from commit b9c1b5a and still holds in R2.
+     - Fixed. gm, bias and linearity print the largest absolute value over their sweeps and both ranges, and the model bench prints bw_err_pct as the largest absolute error over three commands (bw_err_signed_pct keeps the sign). This status is from commit b9c1b5a for gm, bias and linearity and from @R3@ for the model.
 
 Review of the first cut
 -----------------------
@@ -170,14 +170,14 @@ concrete cases.
        cannot, so the bandwidths differ by 11 % at ff_hot.
      - blocks model_bw at ff_hot
      - The coefficient is a model parameter, off for bw_err_pct.
-     - Open. The model is not built; model_bw is on the pending list.
+     - Met. The model bench runs the model with the coefficient off and compares its 10 Mohm bandwidth with the transistor channel at vclamp 0.3 V, vref and vdd - 0.3 V. bw_err_pct reads @MODELBW@ (@R3@). With the coefficient on, the model's 10 Mohm bandwidth at ff_hot moves from 44.8 kHz to 50.3 kHz, the 11 % of the failing case.
    * - DR16
      - Once a block is drawn its extraction is simulated, so a fault that
        patches only the schematic breaks LVS instead of a figure.
      - blocks the faults check
      - switch_reference patches ip/tia_opamp.spice and layout/tia_opamp.tcl
        together and rebuilds the layout.
-     - Met for switch_reference, caught by gm_flatness in R2. The layout fault cf10_plates_swapped is caught by lvs of range_network in R2. cf10_tenfold waits for the model and is on the pending list.
+     - Met. switch_reference is caught by gm_flatness, cf10_plates_swapped by lvs of range_network, and cf10_tenfold (the 10 Mohm Cf ten times larger in the schematic and the layout script, with the larger plate placed so that it still reaches in and fb10) by the project's row model_bw_10m, in @R3@. On a patched copy at tt the model's 10 Mohm bandwidth reads 3.19 kHz against 33.6 kHz, and model_bw still passes at 0.09 %, because model and transistors move together (``signoff sim ... model --corner tt`` at commit 50eea21). The fault first crashed the model bench through the noise measurement's own check (see the design failures).
    * - DR17
      - Extraction multiplies simulation time by the device count.
      - degrades the CI aim
@@ -197,4 +197,4 @@ concrete cases.
        false current on a command step.
      - degrades the cell's Rm and the holding potential
      - Report the clamp error and the command feedthrough in the datasheet.
-     - Open. make sweep and the datasheet are not built.
+     - @DR19@

@@ -27,6 +27,10 @@ follow. The difference amplifier removes the command from the TIA output, so
 
     vout - vref = iin * Rf      (iin flows into the pin in)
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the channel
+for its users: pins, operating conditions, every figure with its limit, worst
+corner, margin and source, the model, area, misses and the main curves.
+
 ## Results
 
 | Row | What | Limit | Worst figure | Where (range over corners) | Source | Status |
