@@ -288,3 +288,40 @@ fault: ``ac dec 20 1 6k`` spreads its points evenly up to 6 kHz, while
 two grids drifted apart by up to 0.7 % in frequency and the gains parted where
 the response falls. Both analyses now stop at 10 kHz, a whole decade, where
 the grids meet. The typical corner's noise moved from 3.3705 pA to 3.369 pA.
+
+A trrandom voltage source ends the transient
+--------------------------------------------
+
+The first record drew its 1/f noise from trrandom voltage sources behind an
+RC filter. ngspice stopped the transient at the first command pulse with only
+"tran simulation(s) aborted", and the same happened with a sample time that
+did not divide the pulse times. A trrandom current source into the same RC
+runs through. Each Lorentzian section is now a noise current on 1 Mohm and its
+capacitor, read by a 1 uS transconductance.
+
+res_high_po is noisy without the flag
+-------------------------------------
+
+The diffamp noise check was written as a command bench with
+``-D enable_noisy_r``, on the assumption that res_high_po is as silent as
+res_xhigh_po without it. In this kit res_high_po is a plain model resistor,
+and a lone one and the whole check gave the same noise with and without the
+flag. The flag stays, because it costs nothing and the check resistor fails a
+quiet body either way.
+
+Noise analyses need an ac source and a swept range
+---------------------------------------------------
+
+The diffamp noise deck first stopped with "ac input not found", because its
+input source had no ac value, and then found no spectrum after a one-point
+``lin 1`` sweep, which writes no integrated plot, so ``setplot previous``
+landed on the operating point. The input sources carry ``ac 1`` and the deck
+sweeps by decades.
+
+A replica of the drawn finger, not of the schematic device
+----------------------------------------------------------
+
+The gm/Id bench first used one device of the schematic's full width as the
+pair replica. Its current differs by 0.7 % from one drawn finger at the same
+bias, through the width term of the kit's threshold shift, so the replica is
+one drawn finger.
