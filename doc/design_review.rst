@@ -42,7 +42,7 @@ First reading
      - blocks gm_flatness
      - PMOS pair in its own n-well tied to its tail, switch mirror ratio from
        the measured slope factors, both pairs in weak inversion.
-     - Met. The kit's slope factors came out the other way round (n_n 2.16 to 2.20, n_p 2.00 to 2.08, from the tia bench at each corner), and the switch mirror is 15:14. dev_pct reads 4.17 % to 4.45 % over the three corners in 25 mV steps, and 4.08 % to 4.95 % over ten mismatch samples at tt (gm_flatness_mismatch), in R2. The slope factors come from one bias point a device. The gm/Id sweep of each pair device has not been run.
+     - Met. The kit's slope factors came out the other way round (n_n 2.16 to 2.20, n_p 2.00 to 2.08, from the tia bench at each corner), and the switch mirror is 15:14. dev_pct reads 4.17 % to 4.45 % over the three corners in 25 mV steps, and 4.08 % to 4.95 % over ten mismatch samples at tt (gm_flatness_mismatch), in R2. The gm/Id bench (gmid) sweeps one drawn finger of each pair device from a thousandth to ten times its operating current, found from the extracted follower's own gate voltage, at every corner: both pairs stay at IC 0.26 or below (highest the PMOS at ss_cold), and n_n/n_p at the operating currents reads 1.067 at tt, 1.054 at ss_cold and 1.078 at ff_hot against the mirror's 15/14 = 1.071, a predicted gm step of -0.4 %, +0.4 % and -1.1 % (``signoff sim signoff/doupatch.toml gmid`` at each corner, commit d9d3d01).
    * - DR3
      - No DC current flows at ``in``, so the output shows offset over Rf and
        not bias current.
@@ -76,7 +76,7 @@ First reading
        feedback zero moves up to 427 kHz.
      - degrades phase margin
      - GBW of at least 20 MHz at ff_hot as well as 15 MHz at ss_cold.
-     - Met. tia_gbw_hot reads 20.59 MHz at ff_hot on the extracted tia_opamp, and the loop bench reads 70.6 deg at ff_hot on the 1 Mohm range with 10 pF, in R2. The loop bench uses voltage injection alone, which has not been compared with a two-injection result in this project.
+     - Met. tia_gbw_hot reads 20.59 MHz at ff_hot on the extracted tia_opamp, and the loop bench reads 70.6 deg at ff_hot on the 1 Mohm range with 10 pF, in R2. The loop bench uses voltage injection alone. Middlebrook's two-injection result at the same break point, at ff_hot on the 1 Mohm range with 10 pF, reads 72.85, 71.81 and 70.54 deg at vclamp 0.3 V, 1.8 V and 3.3 V against 72.89, 71.84 and 70.58 deg by voltage injection, with the same crossover within 0.3 kHz (``signoff sim sweeps/loopcheck.toml loopcheck --corner ff_hot``, commit d9d3d01, run once outside CI). The crossover lies at 1.1 to 1.3 MHz, not the 0.5 to 0.6 MHz of the hand estimate.
    * - DR8
      - ngspice drops the Rf temperature coefficient, so bandwidth at ss_cold
        and noise at ff_hot read optimistic.
@@ -94,7 +94,7 @@ First reading
        counted in the budgets.
      - cosmetic
      - Budgets corrected.
-     - Partly done. The noise bench prints each block's share (at tt in R2: tia 1.24 pA, range 2.88 pA, diffamp 1.20 pA, bias 0.30 pA). The check of the diffamp alone against sqrt(6 4kTR + 9 en^2) has not been run.
+     - Met. The noise bench prints each block's share (at tt in R2: tia 1.24 pA, range 2.88 pA, diffamp 1.20 pA, bias 0.30 pA). The dnoise bench compares the diffamp alone, its inputs at ac ground, with sqrt(6 4kTR + 9 en^2) from its own R and its op-amp's en measured in the same deck: the largest deviation from 20 kHz to 100 kHz is @DNOISE@ (row diffamp_noise, at most 5 %, @R3@). The bias line's own noise is left out there, because the check feeds an ideal 10 uA.
    * - Case
      - Failing case
      - Severity
