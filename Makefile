@@ -6,7 +6,7 @@ PLOTS := doc/plots
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test unit signoff layout layout-plots crossings gnuplot pytest clean
+.PHONY: typ test unit signoff layout layout-plots crossings sweep gnuplot pytest clean
 
 typ: gnuplot
 	$(SIGNOFF) sim signoff/doupatch.toml startup --corner tt
@@ -44,6 +44,31 @@ crossings: layout
 	sed 's/ l=79.32/ l={0.0592+79.2608*rftc}/' ip/range_network.spice > build/crossings/range_network.spice
 	@test $$(grep -c rftc build/crossings/range_network.spice) -eq 44 || { echo "Rf units not scaled in build/crossings/range_network.spice"; exit 1; }
 	$(SIGNOFF) run sweeps/crossings.toml
+
+# the records too long for CI, one bench and corner at a time, because
+# signoff sim empties the bench's folder; every result, failed or not, is
+# copied to doc/sweeps/BENCH, and any failed simulation fails the target
+SWEEPS := sweep_loop sweep_gm sweep_noise sweep_current sweep_clamp
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweep: layout
+	@mkdir -p build/sweeps; failed=""; \
+	 for bench in $(SWEEPS); do \
+	  for corner in $(SWEEP_CORNERS); do \
+	    command="$(SIGNOFF) sim sweeps/sweep.toml $$bench --corner $$corner -j 3"; \
+	    echo "== $$bench $$corner start $$(date +%T): $$command"; start=$$(date +%s); \
+	    rm -rf build/signoff/sweep.sim.$$bench; \
+	    { $$command; echo $$? > build/sweeps/$$bench.$$corner.rc; } 2>&1 | tee build/sweeps/$$bench.$$corner.txt; \
+	    rc=$$(cat build/sweeps/$$bench.$$corner.rc); seconds=$$(( $$(date +%s) - start )); \
+	    tclsh scripts/sweep_copy.tcl build/signoff/sweep.sim.$$bench/spec doc/sweeps/$$bench $$corner \
+	      build/sweeps/$$bench.$$corner.txt \
+	      "made by: make sweep, that is $$command, on $$(git describe --always --dirty), exit $$rc after $$seconds s" \
+	      || rc=copy; \
+	    echo "== $$bench $$corner end $$(date +%T): exit $$rc after $$seconds s"; \
+	    test "$$rc" = 0 || failed="$$failed $$bench/$$corner"; \
+	  done; \
+	 done; \
+	 test -z "$$failed" || { echo "== sweep failed:$$failed (see doc/sweeps)"; exit 1; }
 
 unit: pytest
 	$(PYTHON) -m pytest -q tests

@@ -12,12 +12,18 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
 }
 set folder $env(SIGNOFF_DIR)
 
+# command potential: vref, unless a sweep sets vclamp
+set vclamp {{vref}}
+if {[info exists env(SIGNOFF_VCLAMP)] && $env(SIGNOFF_VCLAMP) ne ""} {
+    set vclamp "{$env(SIGNOFF_VCLAMP)}"
+}
+
 # board of the channel benches, with the project root written in
 set file [open $root/benches/channel.spice]
 set board [string map [list {$ROOT} $root {${ROOT}} $root] [read $file]]
 close $file
 
-set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BOARD@ $board] {doupatch input-referred current noise, 10 Mohm range, 4 pF electrode
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BOARD@ $board @VCLAMP@ $vclamp] {doupatch input-referred current noise, 10 Mohm range, 4 pF electrode
 .include "@HEADER@"
 .include "@NETLIST@"
 @BOARD@
@@ -30,7 +36,7 @@ set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_
 .options noopiter gminsteps=0 nodedamping
 
 vsup vsup 0 {vdd}
-vcls vcls 0 {vref}
+vcls vcls 0 @VCLAMP@
 
 * noise input at the electrode
 iin 0 in dc 0 ac 1

@@ -1,0 +1,86 @@
+tia_opamp input-pair gm over common mode in 10 mV steps
+
+.csparam vddc = {vdd}
+
+* supplies and bias
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+ibias ibias 0 10u
+vmid mid 0 {vdd/2}
+
+* common mode through the command source impedance
+vcm cm 0 {vdd/2}
+rcm cm inp 1k
+
+* open loop at ac, output held at mid supply by a slow dc loop
+rlp out lp 1g
+clp lp 0 1
+bdc innd 0 v = v(inp) + v(lp) - v(mid)
+vac inn innd dc 0 ac 1
+cload out 0 5p
+
+xdut vdd 0 inp inn out ibias tia_opamp
+
+.control
+set num_threads=1
+let fmeas = 200e3
+let nstep = floor((vddc - 0.6)/0.01 + 0.5) + 1
+set nstep = "$&nstep"
+set alive = 1
+
+* mid-supply reference with a live-amplifier check
+let vmidc = vddc/2
+alter vcm dc = vmidc
+op
+if abs(v(out) - vddc/2) > 0.05
+  set alive = 0
+end
+if v(xdut.ptail) < vddc/2
+  set alive = 0
+end
+ac lin 1 200k 200k
+let gtmp = mag(v(out))
+set gref = "$&gtmp"
+* a dead amplifier has no -20 dB/decade region at 200 kHz
+if gtmp < 5
+  set alive = 0
+end
+destroy all
+
+set rmin = 1e9
+set rmax = -1e9
+let k = 0
+repeat $nstep
+  let vc = 0.3 + k*0.01
+  alter vcm dc = vc
+  ac lin 1 200k 200k
+  let r = mag(v(out))/$gref
+  if $alive = 1
+    echo "vcm $&vc gm_rel $&r"
+  end
+  if r < $rmin
+    set rmin = "$&r"
+  end
+  if r > $rmax
+    set rmax = "$&r"
+  end
+  destroy all
+  let k = k + 1
+end
+
+let devmax = 100*abs($rmin - 1)
+if abs($rmax - 1) > abs($rmin - 1)
+  let devmax = 100*abs($rmax - 1)
+end
+let gbw_est = $gref*200e3/1e6
+if $alive = 1
+  echo "dev_pct = $&devmax"
+  echo "gm_min_rel = $rmin"
+  echo "gm_max_rel = $rmax"
+  echo "gbw_est_mhz = $&gbw_est"
+else
+  echo "dev_pct = 100"
+  echo "gm bench: amplifier not alive at mid supply"
+end
+.endc
+.end

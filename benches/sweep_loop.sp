@@ -1,0 +1,76 @@
+doupatch tia loop phase margin over vclamp in 100 mV steps, voltage injection at the tia output
+
+.param rng=0 cin=4p vset={vref}
+.csparam vddc = {vdd}
+.csparam rngc = {rng}
+
+* channel of ip/doupatch.spice, with the loop opened at tia_opamp out
+xbias vdd 0 ibias_tia ibias_da bias
+xtia vdd 0 vcl in tia_drv ibias_tia tia_opamp
+xrange vdd 0 in tia_out rng range_network
+xdiff vdd 0 tia_out vcl vref out ibias_da diffamp
+cw_tia tia_out 0 50f
+cw_in in 0 20f
+
+* zero-volt probe; the tia output impedance is a few hundred ohms against
+* about 100 kohm of load near crossover, so voltage injection alone reads the
+* loop gain
+vprb tia_out tia_drv dc 0 ac 1
+
+* board
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vcls vcls 0 {vset}
+rcls vcls vcl 1k
+vrefs vrefs 0 {vref}
+rref vrefs vref 100
+vrngs vrngs 0 {rng*vdd}
+rrng vrngs rng 1k
+cel in 0 {cin}
+cload out 0 20p
+
+* damped source stepping, see benches/channel.spice; it still lands on
+* false points kilovolts away at some vclamp values unless the range network
+* starts from vclamp
+.options noopiter gminsteps=0 nodedamping
+.nodeset v(in)={vset} v(tia_out)={vset} v(xrange.fb10)={vset} v(xrange.fb1)={vset}
+
+.control
+set num_threads=1
+
+* source stepping can fail on the range network, and ngspice's 10 us
+* transient fallback then stops mid-slew; 1 ms from power-on reaches the
+* channel's real operating point
+optran 0 0 1 100n 1m 0
+
+let npoint = floor((vddc - 0.6)/0.1 + 0.5) + 1
+set npoint = "$&npoint"
+set k = 0
+repeat $npoint
+  let vset = 0.3 + $k*0.1
+  alterparam vset = $&vset
+  reset
+  save tia_drv tia_out
+  ac dec 20 100 1g
+  let t = -v(tia_drv)/v(tia_out)
+  let tmag = mag(t)
+  let tph = 180/pi*cph(t)
+  let t100db = db(tmag[0])
+
+  * a clipped or dead loop has no gain at low frequency
+  if tmag[0] > 10
+    meas ac fc when tmag=1 fall=1
+    meas ac phc find tph when tmag=1 fall=1
+    let pm_deg = 180 + phc
+    let fc_khz = fc/1000
+    echo "pm_deg = $&pm_deg"
+    echo "vclamp $&vset pm_deg $&pm_deg fc_khz $&fc_khz t100_db $&t100db"
+  else
+    echo "pm_deg = 0"
+    echo "error: loop dead at vclamp $&vset"
+  end
+  let knext = $k + 1
+  set k = "$&knext"
+end
+.endc
+.end
