@@ -1,4 +1,5 @@
 set root [pwd]
+source $root/benches/run.tcl
 
 proc fail {message} {
     puts "error: noise bench: $message"
@@ -19,9 +20,7 @@ if {[info exists env(SIGNOFF_VCLAMP)] && $env(SIGNOFF_VCLAMP) ne ""} {
 }
 
 # board of the channel benches, with the project root written in
-set file [open $root/benches/channel.spice]
-set board [string map [list {$ROOT} $root {${ROOT}} $root] [read $file]]
-close $file
+set board [string map [list {$ROOT} $root {${ROOT}} $root] [slurp $root/benches/channel.spice]]
 
 set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BOARD@ $board @VCLAMP@ $vclamp] {doupatch input-referred current noise, 10 Mohm range, 4 pF electrode
 .include "@HEADER@"
@@ -90,16 +89,12 @@ write check.raw
 foreach name {noise.sp noise.log chan.raw check.raw spectrum.txt} {
     file delete -- [file join $folder $name]
 }
-set file [open [file join $folder noise.sp] w]
-puts -nonewline $file $deck
-close $file
+spill [file join $folder noise.sp] $deck
 
 cd $folder
 set status [catch {exec ngspice -b -D enable_noisy_r noise.sp >& noise.log} result options]
-set file [open noise.log]
-set log [read $file]
-close $file
-set errors [regexp -all -inline -line -nocase {^\s*(?:error|fatal)\y.*$|^.*(?:simulation\(s\) aborted|interrupted due to error|timestep too small|out of range for|no such command|unable to open|undefined parameter).*$} $log]
+set log [slurp noise.log]
+set errors [ngspice_errors $log]
 foreach line $errors {
     puts "error: ngspice: [string trim $line]"
 }
