@@ -137,18 +137,7 @@ foreach name {dnoise.sp dnoise.log} {
 }
 spill [file join $folder dnoise.sp] $deck
 
-set status [catch {exec sh -c "cd '$folder' && ngspice -b -D enable_noisy_r dnoise.sp > dnoise.log 2>&1"} result options]
-set log [slurp [file join $folder dnoise.log]]
-set errors [ngspice_errors $log]
-foreach line $errors {
-    puts "error: ngspice: [string trim $line]"
-}
-if {$status} {
-    fail "ngspice exited with an error, see $folder/dnoise.log"
-}
-if {[llength $errors]} {
-    fail "ngspice reported errors, see $folder/dnoise.log"
-}
+set log [ngspice_run $folder dnoise "-D enable_noisy_r"]
 if {[string match "*Transient op*" $log]} {
     fail "an operating point came from ngspice's transient fallback, see $folder/dnoise.log"
 }

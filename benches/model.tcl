@@ -24,24 +24,10 @@ proc deck {bench {extra ""}} {
     return "${title}.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n$extra$body"
 }
 
-# runs ngspice on NAME.sp in the run folder and returns its log
 proc simulate {name text} {
     global folder
-    file delete -- $folder/$name.log
     spill $folder/$name.sp $text
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"}]
-    set log [slurp $folder/$name.log]
-    set errors [ngspice_errors $log]
-    foreach line $errors {
-        puts "error: ngspice: [string trim $line]"
-    }
-    if {$status} {
-        fail "ngspice exited with an error on $name.sp, see $folder/$name.log"
-    }
-    if {[llength $errors]} {
-        fail "ngspice reported errors on $name.sp, see $folder/$name.log"
-    }
-    return $log
+    return [ngspice_run $folder $name]
 }
 
 proc figure {log name source} {

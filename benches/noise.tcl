@@ -91,25 +91,11 @@ foreach name {noise.sp noise.log chan.raw check.raw spectrum.txt} {
 }
 spill [file join $folder noise.sp] $deck
 
-cd $folder
-set status [catch {exec ngspice -b -D enable_noisy_r noise.sp >& noise.log} result options]
-set log [slurp noise.log]
-set errors [ngspice_errors $log]
-foreach line $errors {
-    puts "error: ngspice: [string trim $line]"
-}
-if {$status} {
-    set code [lindex [dict get $options -errorcode] end]
-    fail "ngspice exited with $code, see $folder/noise.log"
-}
-if {[llength $errors]} {
-    fail "ngspice reported errors, see $folder/noise.log"
-}
+set log [ngspice_run $folder noise "-D enable_noisy_r"]
 if {[string match "*Transient op*" $log]} {
     fail "an operating point came from ngspice's transient fallback, see $folder/noise.log"
 }
 
-cd $root
 if {[catch {exec python3 measure/noise.py >@ stdout 2>@ stderr}]} {
     fail "the measurement failed"
 }

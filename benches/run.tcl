@@ -15,3 +15,22 @@ proc spill {path text} {
 proc ngspice_errors {log} {
     return [regexp -all -inline -line -nocase {^\s*(?:error|fatal)\y.*$|^.*(?:simulation\(s\) aborted|interrupted due to error|timestep too small|out of range for|no such command|unable to open|undefined parameter).*$} $log]
 }
+
+# runs ngspice on FOLDER/NAME.sp and returns its log; the caller's fail ends
+# the run on any error
+proc ngspice_run {folder name {flags ""}} {
+    file delete -- $folder/$name.log
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b $flags $name.sp > $name.log 2>&1"}]
+    set log [slurp $folder/$name.log]
+    set errors [ngspice_errors $log]
+    foreach line $errors {
+        puts "error: ngspice: [string trim $line]"
+    }
+    if {$status} {
+        fail "ngspice exited with an error on $name.sp, see $folder/$name.log"
+    }
+    if {[llength $errors]} {
+        fail "ngspice reported errors on $name.sp, see $folder/$name.log"
+    }
+    return $log
+}
