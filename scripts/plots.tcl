@@ -23,8 +23,25 @@ set noleak [need $simdir.cell/spec/cell/tt/cell_noleak.txt]
 set leak [need $simdir.cell/spec/cell/tt/cell_leak.txt]
 set spectrum [need $simdir.noise/spec/noise/tt/spectrum.txt]
 
+# gm against common mode from the committed make sweep logs
+file mkdir build/plots
+foreach corner {tt ss_cold ff_hot} {
+    set file [open [need doc/sweeps/sweep_gm/$corner.log]]
+    set points [regexp -all -inline -line {^vcm (\S+) gm_rel (\S+)$} [read $file]]
+    close $file
+    if {[llength $points] < 30} {
+        puts stderr "doc/sweeps/sweep_gm/$corner.log holds too few gm points"
+        exit 1
+    }
+    set file [open build/plots/gm_$corner.txt w]
+    foreach {line vcm gm} $points {
+        puts $file "$vcm $gm"
+    }
+    close $file
+}
+
 set script [string map [list @DIR@ $plotdir @STARTUP@ $startup @SLOW@ $slow \
-    @AC10@ $ac10 @AC1@ $ac1 @NOLEAK@ $noleak @LEAK@ $leak @SPECTRUM@ $spectrum] {
+    @AC10@ $ac10 @AC1@ $ac1 @NOLEAK@ $noleak @LEAK@ $leak @SPECTRUM@ $spectrum @GM@ build/plots/gm] {
 set terminal pngcairo size 640,400 font ",10"
 set grid
 set key top right
@@ -55,6 +72,14 @@ plot "@SPECTRUM@" using 1:($2*1e15) with lines title "channel", \
      sqrt(4*1.380649e-23*300.15/10e6)*1e15 with lines dashtype 2 title "4kT/Rf of 10 Mohm"
 unset logscale xy
 set xrange [*:*]
+
+set output "@DIR@/gm.png"
+set title "tia_opamp input-pair gm against common mode, extracted, make sweep"
+set xlabel "common mode (V)"
+set ylabel "gm / gm at mid supply"
+plot "@GM@_tt.txt" using 1:2 with lines title "tt, 3.3 V", \
+     "@GM@_ss_cold.txt" using 1:2 with lines title "ss_cold, 3.0 V", \
+     "@GM@_ff_hot.txt" using 1:2 with lines title "ff_hot, 3.6 V"
 
 set output "@DIR@/cell.png"
 set title "model cell, 10 mV step on the 10 Mohm range at tt, extracted core"

@@ -33,51 +33,57 @@ corner, margin and source, the model, area, misses and the main curves.
 
 ## Results
 
-| Row | What | Limit | Worst figure | Where (range over corners) | Source | Status |
+Every row is met. The table is the datasheet's, with the same figures.
+
+| Row | Figure | Limit | Worst | Corner (range) | Margin | Source |
 |---|---|---|---|---|---|---|
-| noise | input-referred noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF | at most 6 pA | 3.93 pA | ff_hot (2.98 to 3.93) | extracted core | met |
-| noise_typ | noise at tt (stretch) | at most 4 pA | 3.37 pA | tt | extracted core | met |
-| bw_10m | -3 dB bandwidth, 10 Mohm, 4 pF | at least 20 kHz | 26.3 kHz | ss_cold (26.3 to 44.6) | extracted core | met |
-| bw_1m | -3 dB bandwidth, 1 Mohm, 4 pF | at least 200 kHz | 263 kHz | ss_cold (263 to 473) | extracted core | met |
-| phase_margin | loop phase margin, both ranges, 4 and 10 pF, vclamp 0.3 V to vdd - 0.3 V, 12 cases of 9 points | at least 55 deg | 70.6 deg | ff_hot, 1 Mohm, 10 pF (70.6 to 89.6) | extracted core | met |
-| gm_flatness | input-pair gm deviation over common mode | at most 20 % | 4.45 % | tt (4.17 to 4.45) | extracted | met |
-| gm_flatness_mismatch | the same, ten mismatch samples at tt | at most 20 % | 4.95 % | tt sample 2 (4.08 to 4.95) | extracted | met |
-| input_bias | input bias at 70 C with switch leakage | at most 5 pA | 0.21 pA | ff_hot (0.20 to 0.21) | extracted range network, tia_opamp | met |
-| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref (cross-check) | at most 5 pA | 0.22 pA | ss_cold (0.17 to 0.22) | extracted core | met |
-| supply_current | supply current, idle | at most 850 uA | 649 uA | tt | extracted core | met |
-| cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, 10 samples | 20.9 to 23.1 pF | 22.18 pF | tt (21.96 to 22.18) | extracted core | met |
-| cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.34 pF | ss_cold (18.70 to 25.34) | extracted core | met |
-| startup | settling after a 1 us and a 1 ms supply ramp | at most 500 us | 109 us | ss_cold (52 to 109) | extracted core | met |
-| diffamp_margin | difference amplifier phase margin | at least 55 deg | 62.6 deg | ff_hot (62.6 to 73.0) | schematic | met |
-| model_bw | model bandwidth against the transistors | at most 10 % | none | | | model not built (pending) |
-| nonlinearity | nonlinearity over +-100 nA (stretch) | at most 0.1 % | 0.022 % | ss_cold (0.012 to 0.022) | extracted core | met |
-| offset_sigma | output offset, mismatch sigma (stretch) | reported | 2.98 mV | tt, 20 samples | extracted core | reported |
-| range_ratio_sigma | range ratio, relative sigma (stretch) | reported | 0.31 % | tt, 20 samples | extracted core | reported |
-| rf_10m_typ | 10 Mohm Rf, range_network alone | 9.9 to 10.1 Mohm | 10.001 Mohm | tt | extracted | met |
-| rf_1m_typ | 1 Mohm Rf, range_network alone | 0.99 to 1.01 Mohm | 0.99999 Mohm | tt | extracted | met |
-| switch_leak | unselected-range current at 70 C, range_network alone | at most 1 pA | 0.40 pA | ff_hot (0.26 to 0.40) | extracted | met |
-| tia_gbw | tia_opamp GBW, lowest over common mode | at least 15 MHz | 20.6 MHz | ff_hot (20.6 to 21.4) | extracted | met |
-| tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 20.6 MHz | ff_hot | extracted | met |
-| tia_follower_margin | tia_opamp follower margin into 5 pF | at least 60 deg | 62.9 deg | ff_hot (62.9 to 67.6) | extracted | met |
+| noise | input noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF | at most 6 pA | 3.93 pA | ff_hot (2.98 to 3.93) | 2.07 pA | extracted |
+| noise_typ | input noise at tt (stretch) | at most 4 pA | 3.37 pA | tt | 0.63 pA | extracted |
+| bw_10m | -3 dB bandwidth, 10 Mohm, 4 pF | at least 20 kHz | 26.3 kHz | ss_cold (26.3 to 44.6) | 6.3 kHz | extracted |
+| bw_1m | -3 dB bandwidth, 1 Mohm, 4 pF | at least 200 kHz | 263 kHz | ss_cold (263 to 473) | 63 kHz | extracted |
+| phase_margin | loop phase margin, both ranges, 4 and 10 pF, vclamp 0.3 V to vdd - 0.3 V | at least 55 deg | 70.6 deg | ff_hot, 1 Mohm, 10 pF (70.6 to 89.6) | 15.6 deg | extracted |
+| gm_flatness | input-pair gm deviation over common mode | at most 20 % | 4.45 % | tt (4.17 to 4.45) | 15.5 % | extracted tia_opamp |
+| gm_flatness_mismatch | the same, ten mismatch samples at tt | at most 20 % | 4.95 % | tt sample 2 (4.08 to 4.95) | 15.0 % | extracted tia_opamp |
+| input_bias | input bias at 70 C with switch leakage, both ranges | at most 5 pA | 0.214 pA | ff_hot (0.201 to 0.214) | 4.79 pA | extracted range_network and tia_opamp |
+| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref | at most 5 pA | 0.223 pA | ss_cold (0.165 to 0.223) | 4.78 pA | extracted |
+| supply_current | supply current, idle | at most 850 uA | 649 uA | tt | 201 uA | extracted |
+| cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, ten samples | 20.9 to 23.1 pF | 22.18 pF | tt sample 2 (21.96 to 22.18) | 0.92 pF | extracted |
+| cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.34 pF | ss_cold (18.70 to 25.34) | 3.26 pF | extracted |
+| startup | settling after a 1 us and a 1 ms supply ramp | at most 500 us | 109 us | ss_cold (52 to 109) | 391 us | extracted |
+| diffamp_margin | difference amplifier phase margin | at least 55 deg | 62.6 deg | ff_hot (62.6 to 73.0) | 7.6 deg | schematic |
+| model_bw | model 10 Mohm bandwidth against the transistors, three commands | at most 10 % | 1.29 % | ss_cold (0.79 to 1.29) | 8.7 % | model against extracted |
+| nonlinearity | nonlinearity over +-100 nA, 10 Mohm (stretch) | at most 0.1 % | 0.022 % | ss_cold (0.012 to 0.022) | 0.078 % | extracted |
+| offset_sigma | untrimmed output offset, mismatch sigma (stretch) | reported | 2.98 mV | tt, 20 samples |  | extracted |
+| range_ratio_sigma | range ratio, relative mismatch sigma (stretch) | reported | 0.31 % | tt, 20 samples |  | extracted |
+| rf_10m_typ | 10 Mohm Rf, range_network alone | 9.9 to 10.1 Mohm | 10.001 Mohm | tt | 0.099 Mohm | extracted range_network |
+| rf_1m_typ | 1 Mohm Rf, range_network alone | 0.99 to 1.01 Mohm | 0.99999 Mohm | tt | 0.0100 Mohm | extracted range_network |
+| switch_leak | unselected-range current at 70 C, range_network alone | at most 1 pA | 0.395 pA | ff_hot (0.258 to 0.395) | 0.605 pA | extracted range_network |
+| tia_gbw | tia_opamp GBW, lowest over common mode | at least 15 MHz | 20.6 MHz | ff_hot (20.6 to 21.4) | 5.6 MHz | extracted tia_opamp |
+| tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 20.6 MHz | ff_hot | 0.59 MHz | extracted tia_opamp |
+| tia_follower_margin | tia_opamp follower margin into 5 pF | at least 60 deg | 62.9 deg | ff_hot (62.9 to 67.6) | 2.9 deg | extracted tia_opamp |
+| diffamp_noise | diffamp noise against sqrt(6 4kTR + 9 en^2), 20 to 100 kHz | at most 5 % | 0.13 % | ss_cold (0.02 to 0.13) | 4.87 % | schematic |
+| model_bw_10m | the model's own 10 Mohm bandwidth | at least 20 kHz | 26.1 kHz | ss_cold (26.1 to 44.8) | 6.1 kHz | model |
 
 The figures come from `bash .ci/run` (which calls `make test`, so the unit
 tests, `make layout` and `signoff run` on signoff/doupatch.toml,
 signoff/range_network.toml and signoff/tia_opamp.toml) on a fresh clone of
-commit 7fa1bd9 with an empty HOME, which exited 0 in 11 min 30 s on 8 cores,
-at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors
-high) and ff_hot (3.6 V, 70 C, low), with fixed-seed mismatch samples where a
-row asks for them. "Extracted core" means that tia_opamp and range_network are
-simulated from their extracted layouts (capacitance only) and bias and diffamp
-from their schematics. The channel netlist keeps its two wire estimates
-between the blocks, on tia_out and on in. The rows
-from rf_10m_typ on are the project's own block checks. The verdict of
-doupatch.toml is SIGNOFF OPEN, with model_bw and the model's planted fault
-on the pending list, `signoff/pending`. tia_opamp.toml and
-range_network.toml print SIGNOFF PASS, with zero DRC errors and an LVS match.
+commit 236a779 with an empty HOME, which exited 0 in 17 min 22 s on 8 cores
+shared with a `make sweep` of three parallel runs, at the corners tt (3.3 V,
+27 C), ss_cold (3.0 V, 0 C, resistors and capacitors high) and ff_hot (3.6 V,
+70 C, low), with fixed-seed mismatch samples where a row asks for them.
+"Extracted" means that tia_opamp and range_network are simulated from their
+extracted layouts (capacitance only) and bias and diffamp from their
+schematics, with the channel netlist's two wire estimates between the blocks,
+on tia_out and on in. The rows from rf_10m_typ on are the project's own block
+checks. All three configurations print SIGNOFF PASS, and the pending list,
+`signoff/pending`, is empty. Later commits change only documents, plots, the
+sweep decks and their results, and the datasheet plot script.
 
-Both planted faults that exist are caught: switch_reference (the current
-switch's gate on vss, in the schematic and the layout script together) fails
-gm_flatness, and cf10_plates_swapped (the 10 Mohm Cf placed mirrored, so its
+All three planted faults are caught: switch_reference (the current switch's
+gate on vss, in the schematic and the layout script together) fails
+gm_flatness, cf10_tenfold (the 10 Mohm Cf ten times larger in the schematic
+and the layout script together) fails the model's own 10 Mohm bandwidth,
+model_bw_10m, and cf10_plates_swapped (the 10 Mohm Cf placed mirrored, so its
 top plate faces fb10) fails LVS of range_network.
 
 ## Layout
@@ -108,29 +114,32 @@ diffamp are not drawn.
 
 ## CPU time
 
-Each bench's runs in a `signoff run signoff/doupatch.toml -j 8` at commit 531e433, whose figures equal those of the CI run, with
-eight runs at a time on 8 cores (so each run's wall time is stretched by the
-shared machine):
+Each bench's runs in R3, the CI run of commit 236a779 above (`signoff run
+signoff/doupatch.toml` with eight runs at a time on 8 cores, while a `make
+sweep` ran three more, so each run's wall time is stretched by the shared
+machine). A run's time is taken from its folder's first and last files:
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| noise | 3 | 24 | 51 |
-| ac | 3 | 13 | 27 |
-| loop | 12 | 103 | 442 |
-| gm | 13 | 108 | 1203 |
-| bias | 2 | 63 | 99 |
-| supply | 1 | 18 | 18 |
-| cell | 13 | 104 | 1255 |
-| startup | 3 | 167 | 487 |
-| linearity | 3 | 96 | 199 |
-| offset, ratio | 40 | 7 | 167 |
-| tia | 3 | 82 | 237 |
-| dloop, rf | 6 | 1 | 6 |
+| noise | 3 | 25 | 58 |
+| ac | 3 | 14 | 30 |
+| loop | 12 | 115 | 441 |
+| gm | 13 | 121 | 1302 |
+| bias | 2 | 62 | 100 |
+| biasloop | 2 | 109 | 212 |
+| supply | 1 | 20 | 20 |
+| cell | 13 | 124 | 1431 |
+| startup | 3 | 195 | 559 |
+| linearity | 3 | 112 | 231 |
+| offset, ratio | 40 | 9 | 197 |
+| tia | 3 | 97 | 272 |
+| model | 3 | 315 | 649 |
+| dloop, rf, dnoise | 9 | 2 | 9 |
 
-The whole configuration took 11 min 20 s, of which the faults check was
-99 s, and the two analog configurations 72 s. The biasloop bench came later;
-one of its two runs takes 80 s alone (`signoff sim ... biasloop --corner
-ff_hot -j 1`).
+The spec check took 716 s and the faults check 208 s; the two analog
+configurations took under 2 min together. The gmid bench runs in no row and
+is not run by signoff run; `signoff sim signoff/doupatch.toml gmid` takes
+30 s to 55 s a run, two runs a corner.
 
 ## Pins
 
@@ -216,20 +225,25 @@ means that everything that failed is on the pending list.
 | make layout-plots | draws doc/plots/CELL.png from each layout (installs xvfb, xauth and netpbm where missing) |
 | make crossings | runs sweeps/crossings.toml, each block's shortest bench at the crossing corners, outside CI |
 | make record | the model bench at tt, then the model cell's 2 s record (doc/records/record.txt, doc/plots/record.png) |
+| make sweep | the sweeps too long for CI at every corner (sweeps/sweep.toml), results under doc/sweeps |
 
 While designing, one bench at one corner is run with
 
     signoff sim signoff/doupatch.toml BENCH --corner tt -j 1
 
-Testbenches are plain ngspice decks in `benches/`. The noise bench is a Tcl
-command, benches/noise.tcl, that writes its own deck and runs ngspice with
+Testbenches are plain ngspice decks in `benches/`. Three benches are Tcl
+commands that write their own decks: benches/noise.tcl runs ngspice with
 `-D enable_noisy_r`, because the kit's res_xhigh_po body makes no noise
-without it and no other bench may set it. The measurements that read ngspice's
+without it and no other bench may set it, benches/dnoise.tcl checks the
+difference amplifier's noise the same way, and benches/model.tcl runs the
+block decks, the noise bench, the model and the channel's ac deck in one
+command (see Model). benches/run.tcl holds their shared helpers. The measurements that read ngspice's
 raw files (noise integration, cell fit) are Python in `measure/` with their
 tests in `tests/`. The tests make the raw files they need at test time, with
 ngspice from the decks in tests/cases or synthetically, and none is committed.
 Design failures met on the way are in `doc/failures.rst`, the design review
-table in `doc/design_review.rst` and the crossing runs in `doc/crossings.rst`.
+table in `doc/design_review.rst`, the crossing runs in `doc/crossings.rst`, the
+sweeps in `doc/sweeps` and the datasheet in `doc/datasheet.rst`.
 
 ## Measurements
 
