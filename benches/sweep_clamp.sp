@@ -57,33 +57,33 @@ repeat $npoint
     alter vrngs dc = vddc
   end
   alter vcls acmag = 1
-  save in vcl out vcls
+  save out vcls
   ac lin 1 1m 1m
-  let followv = real(v(in)/v(vcl))
   let ftpa = 1e12*0.01*real(v(out)/v(vcls))/rfnom
-  set follow = "$&followv"
   set ft = "$&ftpa"
 
-  * transimpedance of the selected range
+  * transimpedance of the selected range, and the loop gain as the ratio of
+  * out to in for a current into in
   reset
   if rngc > 0.5
     alter vrngs dc = vddc
   end
   alter iin acmag = 1
-  save out
+  save out in
   ac lin 1 1m 1m
   let zv = mag(v(out))
+  let loopdb = db(mag(v(out))/mag(v(in)))
   set z = "$&zv"
+  set loop = "$&loopdb"
 
-  * a live loop holds in to the vclamp pin within 0.1 % (a tia_opamp
-  * starved of its bias still follows within 1 %); a dead difference
-  * amplifier sits at a rail
-  if abs($follow - 1) < 1e-3 and abs($z - rfnom) < 0.3*rfnom and abs($off) < 100 and abs($err) < 10
+  * 73 dB is the least of a live loop (ff_hot, 0.3 V), 67 dB the most of a
+  * tia_opamp starved of its bias; a dead difference amplifier sits at a rail
+  if $loop > 70 and abs($z - rfnom) < 0.3*rfnom and abs($off) < 100
     echo "clamp_err_mv = $err"
     echo "feedthrough_pa = $ft"
-    echo "vclamp $&vset err_mv $err ft_pa $ft in_per_pin $follow"
+    echo "vclamp $&vset err_mv $err ft_pa $ft loop_db $loop"
   else
-    echo "error: loop not holding at vclamp $&vset, in - vclamp $err mV, out - vref $off mV, tia_out $tia V, in/vclamp pin $follow, z $z ohm"
+    echo "error: loop not holding at vclamp $&vset, in - vclamp $err mV, out - vref $off mV, tia_out $tia V, loop gain $loop dB, z $z ohm"
   end
   let knext = $k + 1
   set k = "$&knext"

@@ -11,7 +11,7 @@ vcls vcls 0 {vclamp}
 
 * test current into the electrode node, held at zero for 100 us, then a ramp
 * of 4 ms
-iin 0 in dc 0 pwl(0 0 100u 0 4100u {iend})
+iin 0 in dc 0 ac 0 pwl(0 0 100u 0 4100u {iend})
 
 * start the range network at vclamp, as the loop bench does
 .nodeset v(in)={vclamp} v(xdut.tia_out)={vclamp} v(xdut.xrange.fb10)={vclamp} v(xdut.xrange.fb1)={vclamp}
@@ -28,6 +28,18 @@ let rfnom = 10e6
 if rngc > 0.5
   let rfnom = 1e6
 end
+
+* loop gain as the ratio of out to in for a current into in; 73 dB is the
+* least of a live loop, 67 dB the most of a tia_opamp starved of its bias
+if rngc > 0.5
+  alter vrngs dc = vddc
+end
+alter iin acmag = 1
+save out in
+ac lin 1 1m 1m
+let loopdb = db(mag(v(out))/mag(v(in)))
+set loop = "$&loopdb"
+setplot const
 
 * signoff runs ngspice in hspice mode, where every dc sweep point restarts
 * from scratch; a slow ramp follows one operating point instead. The ramp
@@ -71,8 +83,8 @@ repeat 2
 
   * a dead or clipped channel does not hold in at zero current, nor pass the
   * current to out
-  if hold > 5e-3 or tia0 < 0.1 or tia0 > vddc - 0.1 or abs(gain - rfnom) > 0.3*rfnom
-    echo "error: channel not live at vclamp $&vset side $side, in off vclamp by $&hold V, tia_out $&tia0 V, gain $&gain ohm"
+  if $loop < 70 or hold > 5e-3 or tia0 < 0.1 or tia0 > vddc - 0.1 or abs(gain - rfnom) > 0.3*rfnom
+    echo "error: channel not live at vclamp $&vset side $side, loop gain $loop dB, in off vclamp by $&hold V, tia_out $&tia0 V, gain $&gain ohm"
   else
     if tin < 0 or tout < 0
       echo "error: in or out within 1 mV up to $&iendv A at vclamp $&vset side $side"
@@ -84,7 +96,7 @@ repeat 2
         echo "ineg_na = $&ina"
         echo "iout_neg_na = $&outna"
       end
-      echo "vclamp $&vset side $side in_limit_na $&ina out_limit_na $&outna"
+      echo "vclamp $&vset side $side in_limit_na $&ina out_limit_na $&outna loop_db $loop"
     end
   end
   set side = -1
