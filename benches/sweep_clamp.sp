@@ -42,14 +42,16 @@ repeat $npoint
   if rngc > 0.5
     alter vrngs dc = vddc
   end
-  save in vcl out vref xdut.tia_out
+  save in vcl out vref xdut.tia_out vcls#branch
   op
   let errmv = 1000*(v(in) - v(vcl))
   let offmv = 1000*(v(out) - v(vref))
   let tiav = v(xdut.tia_out)
+  let pinua = -1e6*vcls#branch
   set err = "$&errmv"
   set off = "$&offmv"
   set tia = "$&tiav"
+  set pin = "$&pinua"
 
   * command slope
   reset
@@ -81,7 +83,8 @@ repeat $npoint
   if $loop > 70 and abs($z - rfnom) < 0.3*rfnom and abs($off) < 100
     echo "clamp_err_mv = $err"
     echo "feedthrough_pa = $ft"
-    echo "vclamp $&vset err_mv $err ft_pa $ft loop_db $loop"
+    echo "pin_ua = $pin"
+    echo "vclamp $&vset err_mv $err ft_pa $ft loop_db $loop pin_ua $pin"
   else
     echo "error: loop not holding at vclamp $&vset, in - vclamp $err mV, out - vref $off mV, tia_out $tia V, loop gain $loop dB, z $z ohm"
   end
