@@ -10,7 +10,12 @@ finding stays on the pending list where it guards a row.
 
 Unless a status says otherwise, figures come from ``signoff run`` of
 signoff/doupatch.toml, signoff/tia_opamp.toml and signoff/range_network.toml
-at commit 531e433 (run R2 below). In R2 tia_opamp and range_network are
+at commit 531e433 (run R2 below). R3 is ``bash .ci/run`` on a fresh clone of
+commit 236a779, which exited 0 with SIGNOFF PASS for all three configurations
+and gave the same figures as R2 for every row that R2 had, except noise
+(3.369, 2.977 and 3.932 pA at tt, ss_cold and ff_hot against 3.371, 2.979 and
+3.933 pA, from the corrected frequency grid of the noise bench) and the fast
+start-up at ff_hot (51.733 us against 51.727 us). In R2 tia_opamp and range_network are
 simulated from their extracted layouts and bias and diffamp from their
 schematics. ``bash .ci/run`` on a fresh clone of commit 7fa1bd9 gave the same
 figures for every row of R2.
@@ -42,7 +47,7 @@ First reading
      - blocks gm_flatness
      - PMOS pair in its own n-well tied to its tail, switch mirror ratio from
        the measured slope factors, both pairs in weak inversion.
-     - Met. The kit's slope factors came out the other way round (n_n 2.16 to 2.20, n_p 2.00 to 2.08, from the tia bench at each corner), and the switch mirror is 15:14. dev_pct reads 4.17 % to 4.45 % over the three corners in 25 mV steps, and 4.08 % to 4.95 % over ten mismatch samples at tt (gm_flatness_mismatch), in R2. The gm/Id bench (gmid) sweeps one drawn finger of each pair device from a thousandth to ten times its operating current, found from the extracted follower's own gate voltage, at every corner: both pairs stay at IC 0.26 or below (highest the PMOS at ss_cold), and n_n/n_p at the operating currents reads 1.067 at tt, 1.054 at ss_cold and 1.078 at ff_hot against the mirror's 15/14 = 1.071, a predicted gm step of -0.4 %, +0.4 % and -1.1 % (``signoff sim signoff/doupatch.toml gmid`` at each corner, commit d9d3d01).
+     - Met. The kit's slope factors came out the other way round (n_n 2.16 to 2.20, n_p 2.00 to 2.08, from the tia bench at each corner), and the switch mirror is 15:14. dev_pct reads 4.17 % to 4.45 % over the three corners in 25 mV steps, and 4.08 % to 4.95 % over ten mismatch samples at tt (gm_flatness_mismatch), in R2. The gm/Id bench (gmid) sweeps one drawn finger of each pair device from a thousandth to ten times its operating current, found from the extracted follower's own gate voltage, at every corner: both pairs stay at IC 0.26 or below (highest the PMOS at ss_cold), and n_n/n_p at the operating currents reads 1.067 at tt, 1.054 at ss_cold and 1.078 at ff_hot against the mirror's 15/14 = 1.071, a predicted gm step of -0.4 %, +0.4 % and -1.1 % (``signoff sim signoff/doupatch.toml gmid`` at each corner, commit d9d3d01). In 10 mV steps (make sweep, commit d2b5cc2) dev_pct reads 4.48 % at tt, 4.23 % at ss_cold and 4.17 % at ff_hot.
    * - DR3
      - No DC current flows at ``in``, so the output shows offset over Rf and
        not bias current.
@@ -76,25 +81,25 @@ First reading
        feedback zero moves up to 427 kHz.
      - degrades phase margin
      - GBW of at least 20 MHz at ff_hot as well as 15 MHz at ss_cold.
-     - Met. tia_gbw_hot reads 20.59 MHz at ff_hot on the extracted tia_opamp, and the loop bench reads 70.6 deg at ff_hot on the 1 Mohm range with 10 pF, in R2. The loop bench uses voltage injection alone. Middlebrook's two-injection result at the same break point, at ff_hot on the 1 Mohm range with 10 pF, reads 72.85, 71.81 and 70.54 deg at vclamp 0.3 V, 1.8 V and 3.3 V against 72.89, 71.84 and 70.58 deg by voltage injection, with the same crossover within 0.3 kHz (``signoff sim sweeps/loopcheck.toml loopcheck --corner ff_hot``, commit d9d3d01, run once outside CI). The crossover lies at 1.1 to 1.3 MHz, not the 0.5 to 0.6 MHz of the hand estimate.
+     - Met. tia_gbw_hot reads 20.59 MHz at ff_hot on the extracted tia_opamp, and the loop bench reads 70.6 deg at ff_hot on the 1 Mohm range with 10 pF, in R2. The loop bench uses voltage injection alone. Middlebrook's two-injection result at the same break point, at ff_hot on the 1 Mohm range with 10 pF, reads 72.85, 71.81 and 70.54 deg at vclamp 0.3 V, 1.8 V and 3.3 V against 72.89, 71.84 and 70.58 deg by voltage injection, with the same crossover within 0.3 kHz (``signoff sim sweeps/loopcheck.toml loopcheck --corner ff_hot``, commit d9d3d01, run once outside CI). The crossover lies at 1.1 to 1.3 MHz, not the 0.5 to 0.6 MHz of the hand estimate. In 100 mV steps of vclamp with 10 pF (make sweep, commit d2b5cc2) the lowest margin is 70.6 deg at ff_hot on the 1 Mohm range at 3.3 V.
    * - DR8
      - ngspice drops the Rf temperature coefficient, so bandwidth at ss_cold
        and noise at ff_hot read optimistic.
      - degrades margin, hidden in CI
      - Budgets and the model carry the coefficient, crossings rerun with the
        sheet resistance scaled.
-     - Met. The range network bench reads the same Rf at 0 C and 70 C at the slow corner (11.50 Mohm), which shows the coefficient is dropped. The crossing runs scale Rf by +6.7 % at 0 C and -9.9 % at 70 C (see Crossings). The model carries the kit's body law (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C) as a parameter, and the model bench prints both bandwidths with it on; the datasheet lists them as estimates (@R3@).
+     - Met. The range network bench reads the same Rf at 0 C and 70 C at the slow corner (11.50 Mohm), which shows the coefficient is dropped. The crossing runs scale Rf by +6.7 % at 0 C and -9.9 % at 70 C (see Crossings). The model carries the kit's body law (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C) as a parameter, and the model bench prints both bandwidths with it on; the datasheet lists them as estimates (R3).
    * - DR9
      - Full scale is reachable only for vclamp near vref.
      - degrades margin
      - Linearity bench at vclamp = vref, usable current listed against vclamp.
-     - @DR9@
+     - Met. The linearity bench runs at vclamp = vref (0.012 % to 0.022 % in R3). make sweep (commit d2b5cc2) records the usable current at vclamp 0.3 V, vref - 0.6 V, vref, vref + 0.6 V and vdd - 0.3 V on both ranges at every corner, from slow transient ramps of the input current, because a dc sweep restarts every point under signoff's ngspice mode. The TIA output swings to within a few millivolts of the rails, so at vclamp = 0.3 V the 10 Mohm range clamps +26 to +35 nA before ``in`` moves by 1 mV, not the 9 nA of the failing case; the datasheet lists every point.
    * - DR10
      - The diffamp resistors, the 1/f exponent and the vclamp load were under
        counted in the budgets.
      - cosmetic
      - Budgets corrected.
-     - Met. The noise bench prints each block's share (at tt in R2: tia 1.24 pA, range 2.88 pA, diffamp 1.20 pA, bias 0.30 pA). The dnoise bench compares the diffamp alone, its inputs at ac ground, with sqrt(6 4kTR + 9 en^2) from its own R and its op-amp's en measured in the same deck: the largest deviation from 20 kHz to 100 kHz is @DNOISE@ (row diffamp_noise, at most 5 %, @R3@). The bias line's own noise is left out there, because the check feeds an ideal 10 uA.
+     - Met. The noise bench prints each block's share (at tt in R2: tia 1.24 pA, range 2.88 pA, diffamp 1.20 pA, bias 0.30 pA). The dnoise bench compares the diffamp alone, its inputs at ac ground, with sqrt(6 4kTR + 9 en^2) from its own R and its op-amp's en measured in the same deck: the largest deviation from 20 kHz to 100 kHz is 0.13 % at worst (ss_cold) (row diffamp_noise, at most 5 %, R3). The bias line's own noise is left out there, because the check feeds an ideal 10 uA.
    * - Case
      - Failing case
      - Severity
@@ -115,7 +120,7 @@ First reading
      - blocks gm_flatness and input_bias
      - dev_pct, ib_pa and inl_pct are the largest absolute values over their
        sweeps and both ranges.
-     - Fixed. gm, bias and linearity print the largest absolute value over their sweeps and both ranges, and the model bench prints bw_err_pct as the largest absolute error over three commands (bw_err_signed_pct keeps the sign). This status is from commit b9c1b5a for gm, bias and linearity and from @R3@ for the model.
+     - Fixed. gm, bias and linearity print the largest absolute value over their sweeps and both ranges, and the model bench prints bw_err_pct as the largest absolute error over three commands (bw_err_signed_pct keeps the sign). This status is from commit b9c1b5a for gm, bias and linearity and from R3 for the model.
 
 Review of the first cut
 -----------------------
@@ -170,14 +175,14 @@ concrete cases.
        cannot, so the bandwidths differ by 11 % at ff_hot.
      - blocks model_bw at ff_hot
      - The coefficient is a model parameter, off for bw_err_pct.
-     - Met. The model bench runs the model with the coefficient off and compares its 10 Mohm bandwidth with the transistor channel at vclamp 0.3 V, vref and vdd - 0.3 V. bw_err_pct reads @MODELBW@ (@R3@). With the coefficient on, the model's 10 Mohm bandwidth at ff_hot moves from 44.8 kHz to 50.3 kHz, the 11 % of the failing case.
+     - Met. The model bench runs the model with the coefficient off and compares its 10 Mohm bandwidth with the transistor channel at vclamp 0.3 V, vref and vdd - 0.3 V. bw_err_pct reads 0.97 % at tt, 1.29 % at ss_cold and 0.79 % at ff_hot (R3). With the coefficient on, the model's 10 Mohm bandwidth at ff_hot moves from 44.8 kHz to 50.3 kHz, the 11 % of the failing case.
    * - DR16
      - Once a block is drawn its extraction is simulated, so a fault that
        patches only the schematic breaks LVS instead of a figure.
      - blocks the faults check
      - switch_reference patches ip/tia_opamp.spice and layout/tia_opamp.tcl
        together and rebuilds the layout.
-     - Met. switch_reference is caught by gm_flatness, cf10_plates_swapped by lvs of range_network, and cf10_tenfold (the 10 Mohm Cf ten times larger in the schematic and the layout script, with the larger plate placed so that it still reaches in and fb10) by the project's row model_bw_10m, in @R3@. On a patched copy at tt the model's 10 Mohm bandwidth reads 3.19 kHz against 33.6 kHz, and model_bw still passes at 0.09 %, because model and transistors move together (``signoff sim ... model --corner tt`` at commit 50eea21). The fault first crashed the model bench through the noise measurement's own check (see the design failures).
+     - Met. switch_reference is caught by gm_flatness, cf10_plates_swapped by lvs of range_network, and cf10_tenfold (the 10 Mohm Cf ten times larger in the schematic and the layout script, with the larger plate placed so that it still reaches in and fb10) by the project's row model_bw_10m, in R3. On a patched copy at tt the model's 10 Mohm bandwidth reads 3.19 kHz against 33.6 kHz, and model_bw still passes at 0.09 %, because model and transistors move together (``signoff sim ... model --corner tt`` at commit 50eea21). The fault first crashed the model bench through the noise measurement's own check (see the design failures).
    * - DR17
      - Extraction multiplies simulation time by the device count.
      - degrades the CI aim
@@ -186,7 +191,7 @@ concrete cases.
        fit. The extracted tia_opamp has 151 devices against 73 in the
        schematic. Magic's extraction as signoff makes it is fast enough, so
        no own extraction is used.
-     - Met. R2 took 11 min 20 s for signoff/doupatch.toml and 72 s for the two analog configurations on 8 cores. The CPU time of each bench is in the README.
+     - Met. R2 took 11 min 20 s for signoff/doupatch.toml and 72 s for the two analog configurations on 8 cores. R3, with the model, dnoise and biasloop benches added and a make sweep of three parallel runs sharing the machine, took 17 min 22 s for the whole of CI. The CPU time of each bench is in the README.
    * - DR18
      - The crossings understated the temperature coefficient.
      - degrades margin
@@ -197,4 +202,4 @@ concrete cases.
        false current on a command step.
      - degrades the cell's Rm and the holding potential
      - Report the clamp error and the command feedthrough in the datasheet.
-     - @DR19@
+     - Reported. make sweep (commit d2b5cc2) records ``in - vclamp`` and the feedthrough in 100 mV steps on both ranges at every corner. The clamp error spans +1.28 to -1.43 mV at ff_hot, as in the failing case, but the feedthrough is larger than its estimate: up to 14.3 pA per 10 mV step on 10 Mohm at ff_hot (0.3 V) and 5 to 7 pA near the handover at 1.4 V at tt and ss_cold, because the output offset changes with the command as well. The datasheet lists both. The TIA's offset change has not been reduced.

@@ -42,7 +42,7 @@ foreach corner {tt ss_cold ff_hot} {
 
 set script [string map [list @DIR@ $plotdir @STARTUP@ $startup @SLOW@ $slow \
     @AC10@ $ac10 @AC1@ $ac1 @NOLEAK@ $noleak @LEAK@ $leak @SPECTRUM@ $spectrum @GM@ build/plots/gm] {
-set terminal pngcairo size 640,400 font ",10"
+set terminal pngcairo size 640,400 font ",10" noenhanced
 set grid
 set key top right
 
