@@ -325,3 +325,48 @@ The gm/Id bench first used one device of the schematic's full width as the
 pair replica. Its current differs by 0.7 % from one drawn finger at the same
 bias, through the width term of the kit's threshold shift, so the replica is
 one drawn finger.
+
+A dc sweep of the command restarts every point
+----------------------------------------------
+
+signoff runs ngspice with ``ngbehavior=hsa``, under which every point of a
+``.dc`` sweep is solved afresh as an operating point, so a sweep of the input
+current took about 4 s a point. The usable-current sweep reads one slow 4 ms transient ramp of the input
+current each way instead.
+
+Feedthrough from separate operating points
+------------------------------------------
+
+Separate operating points put ``out`` up to 1.5 mV apart, because the
+transient fallback leaves 150 pA in Rf, while a 10 mV command step moves
+``out`` by only 10 to 140 uV. The clamp sweep reads the feedthrough as 10 mV
+times the slope of ``out`` against the command from an ac analysis at 1 mHz;
+at ff_hot it agrees with 100 mV differences of operating points (11.8 against
+11.3 pA). ``in - vclamp`` agrees within 0.3 uV between the two methods, so
+the clamp error still comes from the operating point.
+
+A transient operating point at reltol 1e-4
+------------------------------------------
+
+At ss_cold on the 10 Mohm range at vclamp 0.3 V the current sweep's
+transient stopped with "timestep too small" at reltol 1e-4. It runs at the
+default tolerances, and 1e-5 reads the same limits within 0.01 %.
+
+A liveness check that failed the live channel
+---------------------------------------------
+
+The clamp sweep first required ``in`` to follow the vclamp pin within 0.1 %
+at 1 mHz, as a sign of a live loop. In the pair handover the clamp error
+itself moves by 6 mV/V, so the live channel read 0.994 there and printed no
+figure. Both sweep decks now require a loop gain above 70 dB at 1 mHz; a
+channel with tia_opamp's bias cut reads 47 to 67 dB and the live one 73 dB or
+more.
+
+The usable current at 0.3 V is larger than estimated
+----------------------------------------------------
+
+The design review expected about 9 nA of usable current at vclamp = 0.3 V,
+assuming the TIA output stops 0.2 V from the rails. The extracted output
+stage reaches within a few millivolts of them, so the 10 Mohm range clamps
+26 to 35 nA there. This is a finding, not a fault, and the datasheet lists
+the measured figures.

@@ -49,8 +49,9 @@ sweep_noise (``benches/noise.tcl``)
     the noise bench and its Python measurement, 10 Mohm range, with
     vclamp at 0.3 V, vref and vdd - 0.3 V. The bench takes the vclamp
     source's value from ``$SIGNOFF_VCLAMP`` when a row sets it; without
-    it the deck is the same as before, byte for byte (3.3705 pA at tt in
-    ``signoff sim signoff/doupatch.toml noise --corner tt -j 1``). The row
+    it the deck is CI's noise bench. The sweep ran before the bench's ac and
+    noise analyses were put on one frequency grid (stop at 10 kHz instead of
+    6 kHz), which moved CI's noise at tt from 3.3705 pA to 3.369 pA. The row
     holds the locked 6 pA.
 sweep_current (``benches/sweep_current.sp``)
     usable current (DR9) at vclamp 0.3 V, vref - 0.6 V, vref,
@@ -83,6 +84,13 @@ channel has 73 dB at least.
 
 Results
 -------
+
+The clamp sweep was run again alone, ``make sweep SWEEPS=sweep_clamp`` on
+commit e1bbdd7 (dirty only in documents), after its deck learned to print the
+vclamp pin's current (pin_ua): its files here come from that run, and its
+clamp error and feedthrough equal those of the full sweep. The pin draws
+-1.74 to +7.23 uA at tt, -1.34 to +5.81 uA at ss_cold and -2.26 to +9.06 uA
+at ff_hot over the command range.
 
 The figures below come from one ``make sweep`` on the clean tree of commit
 d2b5cc2 (the decks, configuration and target committed with these results

@@ -1,4 +1,4 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_clamp --corner ff_hot -j 3, on d2b5cc2, exit 0 after 131 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_clamp --corner ff_hot -j 3, on e1bbdd7-dirty, exit 0 after 135 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

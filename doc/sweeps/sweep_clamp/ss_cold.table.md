@@ -1,4 +1,4 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_clamp --corner ss_cold -j 3, on d2b5cc2, exit 0 after 252 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_clamp --corner ss_cold -j 3, on e1bbdd7-dirty, exit 0 after 277 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
