@@ -10,7 +10,8 @@ the whole-cell current into a voltage on a reference level,
 
 with Rf = 10 Mohm or 1 Mohm selected by the ``rng`` pin. It runs from 3.0 V to
 3.6 V over 0 C to 70 C and reaches 3.37 pA rms input noise from 1 Hz to
-5 kHz on the 10 Mohm range at the typical corner.
+5 kHz on the 10 Mohm range at the typical corner (extracted core, run R3
+below).
 
 A transimpedance amplifier (TIA) holds ``in`` at ``vclamp`` through the
 selected feedback resistor. Its op-amp has complementary input pairs in weak
@@ -284,7 +285,7 @@ Electrical characteristics
      - 6.1 kHz
      - model
 
-Source names where a figure was simulated. "Extracted" means that tia_opamp
+The Source column says what was simulated. "Extracted" means that tia_opamp
 and range_network are simulated from their extracted layouts (capacitance
 only) and bias and diffamp from their schematics, with the channel's two wire
 estimates between the blocks. "Schematic" means the block's schematic with
