@@ -109,8 +109,9 @@ ring on vss. Both Cf capacitors face `in` with their top plates.
 ![tia_opamp](doc/plots/tia_opamp.png)
 ![range_network](doc/plots/range_network.png)
 
-The channel's area has not been estimated from a drawing, because bias and
-diffamp are not drawn.
+bias and diffamp are not drawn. The datasheet estimates their area from their
+devices, scaled by the ratio of drawn to device area of the two drawn cells,
+and the channel's at about 0.11 mm2.
 
 ## CPU time
 
