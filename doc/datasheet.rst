@@ -161,9 +161,9 @@ Electrical characteristics
    * - input_bias_loop
      - input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref
      - at most 5 pA
-     - 0.223 pA
-     - ss_cold (0.165 to 0.223)
-     - 4.78 pA
+     - 0.194 pA
+     - ff_hot (0.194 to 0.194)
+     - 4.81 pA
      - extracted
    * - supply_current
      - supply current, idle
@@ -496,8 +496,9 @@ range_network alone, with ``in`` at vclamp and the range network's output at
 0.3 V, vclamp and vdd - 0.3 V, both ranges and three commands, and the current
 into tia_opamp's inverting input as a follower. The largest of these is the
 input_bias row. The unselected range's transmission gate dominates (the
-switch_leak row). The closed-loop cross-check (input_bias_loop) reads within
-15 % of the block sums. Leakage doubles about every 8 K (the model bench's fit
+switch_leak row). The closed-loop cross-check (input_bias_loop), the voltage over
+the selected Rf in the running channel divided by Rf, reads the block sums
+of 0.194 pA within 0.1 %. Leakage doubles about every 8 K (the model bench's fit
 between 27 C and 70 C), so at 27 C the bias is about 40 times smaller. A
 real gate oxide leaks too, which the kit does not model.
 

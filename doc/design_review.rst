@@ -54,7 +54,7 @@ First reading
      - blocks the input bias measurement
      - Bias taken as the voltage across the selected Rf over the same run's
        low-frequency transimpedance, with tight tolerances and gmin 1e-15.
-     - Replaced by DR13. The 10 pA injection run was not made, because the bench no longer reads the closed loop.
+     - Replaced by DR13 for the input_bias row. The closed-loop cross-check (biasloop, row input_bias_loop) reads the bias the way this finding proposed, so the 10 pA test was run on it: a copy of commit 82647f3 with a 10 pA source into ``in`` moved the signed bias from +0.1941 to -9.8057 pA at ss_cold and from +0.1942 to -9.8058 pA at ff_hot, 70 C, a change of 10.000 pA at both (``signoff sim signoff/doupatch.toml biasloop`` at each corner, run once). Its first run found the bench dividing by the nominal Rf, which read the same 10 pA as 11.5 and 8.5 pA; the bench now divides by Rf's own value.
    * - DR4
      - Integrating the whole step response counts the electrode's fast charge
        and misreads Cm by -10 % to +25 %.
@@ -162,7 +162,7 @@ concrete cases.
        vclamp the bias is the ``in`` port current. Across the swing it is the
        current into the unselected branch, from the voltage over its measured
        resistance, because the selected branch then carries signal.
-     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check, the input_bias_loop row, takes its operating point from 1 ms of power-on transient alone at gmin 1e-15 and reltol 1e-7, because every dc method lands on a false point there. It reads 0.223 pA at ss_cold and 0.165 pA at ff_hot, 70 C, 10 Mohm, vclamp at vref, against block sums of 0.194 pA at both points, so within 15 % (``signoff sim signoff/doupatch.toml biasloop`` at commit de3aa8b; 2 ms of transient reads the same at ff_hot).
+     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check, the input_bias_loop row, takes its operating point from 1 ms of power-on transient alone at gmin 1e-15 and reltol 1e-7, because every dc method lands on a false point there. It divides the voltage over the selected Rf by Rf's own value from an ac test current in the same deck, and reads 0.1941 pA at ss_cold and 0.1942 pA at ff_hot, 70 C, 10 Mohm, vclamp at vref, against block sums of 0.194 pA at both points. Until the DR3 run below it divided by the nominal 10 Mohm and read 0.223 and 0.165 pA, the 15 % spread of Rf (see the design failures).
    * - DR14
      - The channel's own lag tau_f scales the fitted amplitude by
        tau/(tau - tau_f), so a cell of tau near 75 us reads 6.5 % high.

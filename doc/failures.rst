@@ -370,3 +370,13 @@ assuming the TIA output stops 0.2 V from the rails. The extracted output
 stage reaches within a few millivolts of them, so the 10 Mohm range clamps
 26 to 35 nA there. This is a finding, not a fault, and the datasheet lists
 the measured figures.
+
+The closed-loop bias read through the nominal Rf
+------------------------------------------------
+
+The 10 pA test of the design review, run on the closed-loop bias bench, read
+the added 10 pA as 11.5 pA at ss_cold and 8.5 pA at ff_hot. The bench divided
+the voltage over Rf by the nominal 10 Mohm, while Rf is 11.5 and 8.5 Mohm at
+those corners, so the bias itself read 0.223 and 0.165 pA against block sums
+of 0.194 pA at both. The bench now takes Rf from an ac test current in the
+same deck and reads 0.1941 and 0.1942 pA, and the 10 pA test reads 10.000 pA.

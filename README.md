@@ -45,7 +45,7 @@ Every row is met. The table is the datasheet's, with the same figures.
 | gm_flatness | input-pair gm deviation over common mode | at most 20 % | 4.45 % | tt (4.17 to 4.45) | 15.5 % | extracted tia_opamp |
 | gm_flatness_mismatch | the same, ten mismatch samples at tt | at most 20 % | 4.95 % | tt sample 2 (4.08 to 4.95) | 15.0 % | extracted tia_opamp |
 | input_bias | input bias at 70 C with switch leakage, both ranges | at most 5 pA | 0.214 pA | ff_hot (0.201 to 0.214) | 4.79 pA | extracted range_network and tia_opamp |
-| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref | at most 5 pA | 0.223 pA | ss_cold (0.165 to 0.223) | 4.78 pA | extracted |
+| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref | at most 5 pA | 0.194 pA | ff_hot (0.194 to 0.194) | 4.81 pA | extracted |
 | supply_current | supply current, idle | at most 850 uA | 649 uA | tt | 201 uA | extracted |
 | cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, ten samples | 20.9 to 23.1 pF | 22.18 pF | tt sample 2 (21.96 to 22.18) | 0.92 pF | extracted |
 | cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.34 pF | ss_cold (18.70 to 25.34) | 3.26 pF | extracted |
