@@ -10,7 +10,7 @@ the whole-cell current into a voltage on a reference level,
 
 with Rf = 10 Mohm or 1 Mohm selected by the ``rng`` pin. It runs from 3.0 V to
 3.6 V over 0 C to 70 C and reaches 3.37 pA rms input noise from 1 Hz to
-5 kHz on the 10 Mohm range at the typical corner (extracted core, run R3
+5 kHz on the 10 Mohm range at the typical corner (extracted core, run R4
 below).
 
 A transimpedance amplifier (TIA) holds ``in`` at ``vclamp`` through the
@@ -293,10 +293,10 @@ junction areas and estimated wire loads. "Model" means model/doupatch.va with
 parameters from block runs at the same corner. Margin is the distance of the
 worst figure from its limit.
 
-Every figure in the table comes from one run, R3: ``bash .ci/run`` on a
-fresh clone of commit 236a779 with an empty HOME, which ran the tests, ``make
+Every figure in the table comes from one run, R4: ``bash .ci/run`` on a
+fresh clone of commit cb46b2b with an empty HOME, which ran the tests, ``make
 layout`` and ``signoff run`` on the three configurations and exited 0 in
-17 min 22 s on 8 cores (shared with a ``make sweep`` of three parallel runs).
+15 min 18 s on 8 cores.
 Its verdicts were SIGNOFF PASS for signoff/doupatch.toml, with both planted
 circuit faults caught, and SIGNOFF PASS for signoff/range_network.toml and
 signoff/tia_opamp.toml, with zero DRC errors, an LVS match and the layout
@@ -525,11 +525,11 @@ estimates.
    * - 10 Mohm bandwidth
      - 24.4 kHz (26.1 without)
      - 49.8 kHz (44.8 without)
-     - model, R3
+     - model, R4
    * - 1 Mohm bandwidth
      - 241 kHz (259 without)
      - 561 kHz (496 without)
-     - model, R3
+     - model, R4
    * - 10 Mohm bandwidth, drawn Cf
      - 24.8 kHz
      -
@@ -545,7 +545,7 @@ untrimmed channel reads the 22 pF cell about 7 % high at 0 C and 10 % low at
 70 C on top of the resistor corner. The 4kT/Rf noise of the 10 Mohm range
 rises as Rf falls: at ff_hot, Rf's own share goes from 3.34 pA to 3.52 pA, and
 the channel's noise from 3.93 pA to an estimated 4.08 pA, below the 6 pA
-limit (hand estimate from the R3 figure and the kit's law).
+limit (hand estimate from the R4 figure and the kit's law).
 
 Model
 -----
@@ -645,7 +645,7 @@ current at 70 C and 27 C. a0 is fixed at 1e5.
      - 240.7
      - 561.2
 
-Parameters and bandwidths come from the model bench in R3.
+Parameters and bandwidths come from the model bench in R4.
 
 The model's 10 Mohm bandwidth agrees with the transistor channel within
 1.3 % at every corner, against the 10 % limit of the model row. The
@@ -697,7 +697,7 @@ adds the four cells and no space for wiring between them.
 Misses and open items
 ---------------------
 
-No row of the specification is missed in R3, and the pending list is empty.
+No row of the specification is missed in R4, and the pending list is empty.
 The items below are not misses of a row, but limits of what was built, run
 or modelled.
 

@@ -10,12 +10,14 @@ finding stays on the pending list where it guards a row.
 
 Unless a status says otherwise, figures come from ``signoff run`` of
 signoff/doupatch.toml, signoff/tia_opamp.toml and signoff/range_network.toml
-at commit 531e433 (run R2 below). R3 is ``bash .ci/run`` on a fresh clone of
-commit 236a779, which exited 0 with SIGNOFF PASS for all three configurations
-and gave the same figures as R2 for every row that R2 had, except noise
-(3.369, 2.977 and 3.932 pA at tt, ss_cold and ff_hot against 3.371, 2.979 and
-3.933 pA, from the corrected frequency grid of the noise bench) and the fast
-start-up at ff_hot (51.733 us against 51.727 us). In R2 tia_opamp and range_network are
+at commit 531e433 (run R2 below). R4 is ``bash .ci/run`` on a fresh clone of
+commit cb46b2b, which exited 0 in 15 min 18 s on 8 cores with SIGNOFF PASS
+for all three configurations. It gave the same figures as R2 for every row
+that R2 had, except noise (3.369, 2.977 and 3.932 pA at tt, ss_cold and
+ff_hot against 3.371, 2.979 and 3.933 pA, from the corrected frequency grid of
+the noise bench), the fast start-up at ff_hot (51.733 us against 51.727 us)
+and input_bias_loop (DR13). An earlier CI run of commit 236a779 gave the same
+figures as R4 but for input_bias_loop. In R2 tia_opamp and range_network are
 simulated from their extracted layouts and bias and diffamp from their
 schematics. ``bash .ci/run`` on a fresh clone of commit 7fa1bd9 gave the same
 figures for every row of R2.
@@ -48,7 +50,7 @@ First reading
      - PMOS pair in its own n-well tied to its tail, switch mirror ratio from
        the measured slope factors, both pairs in weak inversion.
      - Met. The kit's slope factors came out the other way round (n_n 2.16 to 2.20, n_p 2.00 to 2.08, from the tia bench at each corner), and the switch mirror is 15:14. dev_pct reads 4.17 % to 4.45 % over the three corners in 25 mV steps, and 4.08 % to 4.95 % over ten mismatch samples at tt (gm_flatness_mismatch), in R2. The gm/Id bench (gmid) sweeps one drawn finger of each pair device from a thousandth to ten times its operating current, found from the extracted follower's own gate voltage, at every corner: both pairs stay at IC 0.26 or below (highest the PMOS at ss_cold), and n_n/n_p at the operating currents reads 1.067 at tt, 1.054 at ss_cold and 1.078 at ff_hot against the mirror's 15/14 = 1.071, a predicted gm step of -0.4 %, +0.4 % and -1.1 % (``signoff sim signoff/doupatch.toml gmid`` at each corner, commit d9d3d01). In 10 mV steps (make sweep, commit d2b5cc2) dev_pct reads 4.48 % at tt, 4.23 % at ss_cold and 4.17 % at ff_hot.
-   * - DR3
+   * - DR4
      - No DC current flows at ``in``, so the output shows offset over Rf and
        not bias current.
      - blocks the input bias measurement
@@ -88,18 +90,18 @@ First reading
      - degrades margin, hidden in CI
      - Budgets and the model carry the coefficient, crossings rerun with the
        sheet resistance scaled.
-     - Met. The range network bench reads the same Rf at 0 C and 70 C at the slow corner (11.50 Mohm), which shows the coefficient is dropped. The crossing runs scale Rf by +6.7 % at 0 C and -9.9 % at 70 C (see Crossings). The model carries the kit's body law (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C) as a parameter, and the model bench prints both bandwidths with it on; the datasheet lists them as estimates (R3).
+     - Met. The range network bench reads the same Rf at 0 C and 70 C at the slow corner (11.50 Mohm), which shows the coefficient is dropped. The crossing runs scale Rf by +6.7 % at 0 C and -9.9 % at 70 C (see Crossings). The model carries the kit's body law (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C) as a parameter, and the model bench prints both bandwidths with it on; the datasheet lists them as estimates (R4).
    * - DR9
      - Full scale is reachable only for vclamp near vref.
      - degrades margin
      - Linearity bench at vclamp = vref, usable current listed against vclamp.
-     - Met. The linearity bench runs at vclamp = vref (0.012 % to 0.022 % in R3). make sweep (commit d2b5cc2) records the usable current at vclamp 0.3 V, vref - 0.6 V, vref, vref + 0.6 V and vdd - 0.3 V on both ranges at every corner, from slow transient ramps of the input current, because a dc sweep restarts every point under signoff's ngspice mode. The TIA output swings to within a few millivolts of the rails, so at vclamp = 0.3 V the 10 Mohm range clamps +26 to +35 nA before ``in`` moves by 1 mV, not the 9 nA of the failing case; the datasheet lists every point.
+     - Met. The linearity bench runs at vclamp = vref (0.012 % to 0.022 % in R4). make sweep (commit d2b5cc2) records the usable current at vclamp 0.3 V, vref - 0.6 V, vref, vref + 0.6 V and vdd - 0.3 V on both ranges at every corner, from slow transient ramps of the input current, because a dc sweep restarts every point under signoff's ngspice mode. The TIA output swings to within a few millivolts of the rails, so at vclamp = 0.3 V the 10 Mohm range clamps +26 to +35 nA before ``in`` moves by 1 mV, not the 9 nA of the failing case; the datasheet lists every point.
    * - DR10
      - The diffamp resistors, the 1/f exponent and the vclamp load were under
        counted in the budgets.
      - cosmetic
      - Budgets corrected.
-     - Met. The noise bench prints each block's share (at tt in R2: tia 1.24 pA, range 2.88 pA, diffamp 1.20 pA, bias 0.30 pA). The dnoise bench compares the diffamp alone, its inputs at ac ground, with sqrt(6 4kTR + 9 en^2) from its own R and its op-amp's en measured in the same deck: the largest deviation from 20 kHz to 100 kHz is 0.13 % at worst (ss_cold) (row diffamp_noise, at most 5 %, R3). The bias line's own noise is left out there, because the check feeds an ideal 10 uA.
+     - Met. The noise bench prints each block's share (at tt in R2: tia 1.24 pA, range 2.88 pA, diffamp 1.20 pA, bias 0.30 pA). The dnoise bench compares the diffamp alone, its inputs at ac ground, with sqrt(6 4kTR + 9 en^2) from its own R and its op-amp's en measured in the same deck: the largest deviation from 20 kHz to 100 kHz is 0.13 % at worst (ss_cold) (row diffamp_noise, at most 5 %, R4). The bias line's own noise is left out there, because the check feeds an ideal 10 uA.
    * - Case
      - Failing case
      - Severity
@@ -120,7 +122,7 @@ First reading
      - blocks gm_flatness and input_bias
      - dev_pct, ib_pa and inl_pct are the largest absolute values over their
        sweeps and both ranges.
-     - Fixed. gm, bias and linearity print the largest absolute value over their sweeps and both ranges, and the model bench prints bw_err_pct as the largest absolute error over three commands (bw_err_signed_pct keeps the sign). This status is from commit b9c1b5a for gm, bias and linearity and from R3 for the model.
+     - Fixed. gm, bias and linearity print the largest absolute value over their sweeps and both ranges, and the model bench prints bw_err_pct as the largest absolute error over three commands (bw_err_signed_pct keeps the sign). This status is from commit b9c1b5a for gm, bias and linearity and from R4 for the model.
 
 Review of the first cut
 -----------------------
@@ -162,7 +164,7 @@ concrete cases.
        vclamp the bias is the ``in`` port current. Across the swing it is the
        current into the unselected branch, from the voltage over its measured
        resistance, because the selected branch then carries signal.
-     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check, the input_bias_loop row, takes its operating point from 1 ms of power-on transient alone at gmin 1e-15 and reltol 1e-7, because every dc method lands on a false point there. It divides the voltage over the selected Rf by Rf's own value from an ac test current in the same deck, and reads 0.1941 pA at ss_cold and 0.1942 pA at ff_hot, 70 C, 10 Mohm, vclamp at vref, against block sums of 0.194 pA at both points. Until the DR3 run below it divided by the nominal 10 Mohm and read 0.223 and 0.165 pA, the 15 % spread of Rf (see the design failures).
+     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check, the input_bias_loop row, takes its operating point from 1 ms of power-on transient alone at gmin 1e-15 and reltol 1e-7, because every dc method lands on a false point there. It divides the voltage over the selected Rf by Rf's own value from an ac test current in the same deck, and reads 0.1941 pA at ss_cold and 0.1942 pA at ff_hot, 70 C, 10 Mohm, vclamp at vref, against block sums of 0.194 pA at both points. Until the DR4 run below it divided by the nominal 10 Mohm and read 0.223 and 0.165 pA, the 15 % spread of Rf (see the design failures).
    * - DR14
      - The channel's own lag tau_f scales the fitted amplitude by
        tau/(tau - tau_f), so a cell of tau near 75 us reads 6.5 % high.
@@ -175,14 +177,14 @@ concrete cases.
        cannot, so the bandwidths differ by 11 % at ff_hot.
      - blocks model_bw at ff_hot
      - The coefficient is a model parameter, off for bw_err_pct.
-     - Met. The model bench runs the model with the coefficient off and compares its 10 Mohm bandwidth with the transistor channel at vclamp 0.3 V, vref and vdd - 0.3 V. bw_err_pct reads 0.97 % at tt, 1.29 % at ss_cold and 0.79 % at ff_hot (R3). With the coefficient on, the model's 10 Mohm bandwidth at ff_hot moves from 44.8 kHz to 50.3 kHz, the 11 % of the failing case.
+     - Met. The model bench runs the model with the coefficient off and compares its 10 Mohm bandwidth with the transistor channel at vclamp 0.3 V, vref and vdd - 0.3 V. bw_err_pct reads 0.97 % at tt, 1.29 % at ss_cold and 0.79 % at ff_hot (R4). With the coefficient on, the model's 10 Mohm bandwidth at ff_hot moves from 44.8 kHz to 50.3 kHz, the 11 % of the failing case.
    * - DR16
      - Once a block is drawn its extraction is simulated, so a fault that
        patches only the schematic breaks LVS instead of a figure.
      - blocks the faults check
      - switch_reference patches ip/tia_opamp.spice and layout/tia_opamp.tcl
        together and rebuilds the layout.
-     - Met. switch_reference is caught by gm_flatness, cf10_plates_swapped by lvs of range_network, and cf10_tenfold (the 10 Mohm Cf ten times larger in the schematic and the layout script, with the larger plate placed so that it still reaches in and fb10) by the project's row model_bw_10m, in R3. On a patched copy at tt the model's 10 Mohm bandwidth reads 3.19 kHz against 33.6 kHz, and model_bw still passes at 0.09 %, because model and transistors move together (``signoff sim ... model --corner tt`` at commit 50eea21). The fault first crashed the model bench through the noise measurement's own check (see the design failures).
+     - Met. switch_reference is caught by gm_flatness, cf10_plates_swapped by lvs of range_network, and cf10_tenfold (the 10 Mohm Cf ten times larger in the schematic and the layout script, with the larger plate placed so that it still reaches in and fb10) by the project's row model_bw_10m, in R4. On a patched copy at tt the model's 10 Mohm bandwidth reads 3.19 kHz against 33.6 kHz, and model_bw still passes at 0.09 %, because model and transistors move together (``signoff sim ... model --corner tt`` at commit 50eea21). The fault first crashed the model bench through the noise measurement's own check (see the design failures).
    * - DR17
      - Extraction multiplies simulation time by the device count.
      - degrades the CI aim
@@ -191,7 +193,7 @@ concrete cases.
        fit. The extracted tia_opamp has 151 devices against 73 in the
        schematic. Magic's extraction as signoff makes it is fast enough, so
        no own extraction is used.
-     - Met. R2 took 11 min 20 s for signoff/doupatch.toml and 72 s for the two analog configurations on 8 cores. R3, with the model, dnoise and biasloop benches added and a make sweep of three parallel runs sharing the machine, took 17 min 22 s for the whole of CI. The CPU time of each bench is in the README.
+     - Met. R2 took 11 min 20 s for signoff/doupatch.toml and 72 s for the two analog configurations on 8 cores. R4, with the model, dnoise and biasloop benches added, took 15 min 18 s for the whole of CI, of which 622 s for the spec check and 180 s for the faults check of doupatch.toml. The CPU time of each bench is in the README.
    * - DR18
      - The crossings understated the temperature coefficient.
      - degrades margin

@@ -67,8 +67,8 @@ Every row is met. The table is the datasheet's, with the same figures.
 The figures come from `bash .ci/run` (which calls `make test`, so the unit
 tests, `make layout` and `signoff run` on signoff/doupatch.toml,
 signoff/range_network.toml and signoff/tia_opamp.toml) on a fresh clone of
-commit 236a779 with an empty HOME, which exited 0 in 17 min 22 s on 8 cores
-shared with a `make sweep` of three parallel runs, at the corners tt (3.3 V,
+commit cb46b2b with an empty HOME, which exited 0 in 15 min 18 s on 8 cores,
+at the corners tt (3.3 V,
 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors high) and ff_hot (3.6 V,
 70 C, low), with fixed-seed mismatch samples where a row asks for them.
 "Extracted" means that tia_opamp and range_network are simulated from their
@@ -76,8 +76,7 @@ extracted layouts (capacitance only) and bias and diffamp from their
 schematics, with the channel netlist's two wire estimates between the blocks,
 on tia_out and on in. The rows from rf_10m_typ on are the project's own block
 checks. All three configurations print SIGNOFF PASS, and the pending list,
-`signoff/pending`, is empty. Later commits change only documents, plots, the
-sweep decks and their results, and the datasheet plot script.
+`signoff/pending`, is empty.
 
 All three planted faults are caught: switch_reference (the current switch's
 gate on vss, in the schematic and the layout script together) fails
@@ -115,29 +114,29 @@ and the channel's at about 0.11 mm2.
 
 ## CPU time
 
-Each bench's runs in R3, the CI run of commit 236a779 above (`signoff run
-signoff/doupatch.toml` with eight runs at a time on 8 cores, while a `make
-sweep` ran three more, so each run's wall time is stretched by the shared
-machine). A run's time is taken from its folder's first and last files:
+Each bench's runs in the CI run of commit cb46b2b above (`signoff run
+signoff/doupatch.toml` with eight runs at a time on 8 cores, so each run's
+wall time is stretched by the shared machine). A run's time is taken from its
+folder's first and last files:
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| noise | 3 | 25 | 58 |
-| ac | 3 | 14 | 30 |
-| loop | 12 | 115 | 441 |
-| gm | 13 | 121 | 1302 |
-| bias | 2 | 62 | 100 |
-| biasloop | 2 | 109 | 212 |
-| supply | 1 | 20 | 20 |
-| cell | 13 | 124 | 1431 |
-| startup | 3 | 195 | 559 |
-| linearity | 3 | 112 | 231 |
-| offset, ratio | 40 | 9 | 197 |
-| tia | 3 | 97 | 272 |
-| model | 3 | 315 | 649 |
-| dloop, rf, dnoise | 9 | 2 | 9 |
+| noise | 3 | 20 | 49 |
+| ac | 3 | 11 | 23 |
+| loop | 12 | 82 | 372 |
+| gm | 13 | 94 | 1125 |
+| bias | 2 | 51 | 81 |
+| biasloop | 2 | 180 | 353 |
+| supply | 1 | 14 | 14 |
+| cell | 13 | 85 | 1035 |
+| startup | 3 | 142 | 408 |
+| linearity | 3 | 85 | 169 |
+| offset, ratio | 40 | 7 | 139 |
+| tia | 3 | 79 | 224 |
+| model | 3 | 260 | 480 |
+| dloop, rf, dnoise | 9 | 1 | 6 |
 
-The spec check took 716 s and the faults check 208 s; the two analog
+The spec check took 622 s and the faults check 180 s; the two analog
 configurations took under 2 min together. The gmid bench runs in no row and
 is not run by signoff run; `signoff sim signoff/doupatch.toml gmid` takes
 30 s to 55 s a run, two runs a corner.
