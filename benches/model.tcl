@@ -30,13 +30,6 @@ proc simulate {name text} {
     return [ngspice_run $folder $name]
 }
 
-proc figure {log name source} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-        fail "$source printed no $name"
-    }
-    return $value
-}
-
 foreach name {rf.sp rf70.sp rf27.sp tia.sp model_tc0.sp model_tc1.sp model.params doupatch.osdi} {
     file delete -- $folder/$name
 }
@@ -126,31 +119,27 @@ cload out 0 20p
 iin 0 in dc 0 ac 1
 
 .control
-ac dec 40 10 10meg
-meas ac z10 find vm(out) at=10
-meas ac lf10 find vdb(out) at=10
-let target = lf10 - 3
-meas ac bw10 when vdb(out)=target fall=1
-let bw_10m_khz = bw10/1000
-echo "bw_10m_khz = $&bw_10m_khz"
-echo "z10 = $&z10"
-alter vrngs dc = vddc
-ac dec 40 10 10meg
-meas ac z1 find vm(out) at=10
-meas ac lf1 find vdb(out) at=10
-let target = lf1 - 3
-meas ac bw1 when vdb(out)=target fall=1
-let bw_1m_khz = bw1/1000
-echo "bw_1m_khz = $&bw_1m_khz"
-echo "z1 = $&z1"
+foreach range 10 1
+  if $range = 1
+    alter vrngs dc = vddc
+  end
+  ac dec 40 10 10meg
+  meas ac z find vm(out) at=10
+  meas ac lf find vdb(out) at=10
+  let target = lf - 3
+  meas ac bw when vdb(out)=target fall=1
+  let khz = bw/1000
+  echo "bw$range = $&khz"
+  echo "z$range = $&z"
+end
 .endc
 .end
 }
 foreach tc {0 1} {
     set text [string map [list @HEADER@ $env(SIGNOFF_HEADER) @OSDI@ $folder/doupatch.osdi @CARD@ [string map [list tc=0 tc=$tc] $card]] $deck]
     set log [simulate model_tc$tc $text]
-    set model($tc,10) [figure $log bw_10m_khz "the model"]
-    set model($tc,1) [figure $log bw_1m_khz "the model"]
+    set model($tc,10) [figure $log bw10 "the model"]
+    set model($tc,1) [figure $log bw1 "the model"]
 
     # a model that lost its feedback reads far from rf at 10 Hz
     if {$tc == 0} {
@@ -165,22 +154,23 @@ foreach tc {0 1} {
 set model10 $model(0,10)
 set model1 $model(0,1)
 
-# transistor channel at three commands; the deck and board start at vref
+# transistor channel at three commands; the deck and board start at vref, so
+# the board goes in place of its include with the range network started at
+# the command
+set board [string map [list {$ROOT} $root {${ROOT}} $root] [slurp $root/benches/channel.spice]]
+if {[regsub -all -line {^\.nodeset .*$} $board {} board] != 1} {
+    fail "benches/channel.spice has no single .nodeset line to replace"
+}
+set include ".include $root/benches/channel.spice"
 set errors {}
 set errors1 {}
 foreach {label command} [list low 0.3 mid $vref high [expr {$vdd - 0.3}]] {
-    set board [slurp $root/benches/channel.spice]
-    set count [regsub -all -line {^(\.nodeset .*)$} $board {} board]
-    append board [format ".nodeset v(in)=%s v(xdut.tia_out)=%s v(xdut.xrange.fb10)=%s v(xdut.xrange.fb1)=%s\n" $command $command $command $command]
-    set board [string map [list {$ROOT} $root] $board]
+    set nodes [format ".nodeset v(in)=%s v(xdut.tia_out)=%s v(xdut.xrange.fb10)=%s v(xdut.xrange.fb1)=%s\n" $command $command $command $command]
     set text [deck ac.sp]
-    set include ".include $root/benches/channel.spice"
-    if {[string first $include $text] >= 0} {
-        incr count
-        set text [string map [list $include $board] $text]
-    }
+    set count [expr {[string first $include $text] >= 0}]
+    set text [string map [list $include $board$nodes] $text]
     incr count [regsub -all -line {^(vcls vcls 0 )\{vref\}$} $text "\\1{$command}" text]
-    if {$count != 3} {
+    if {$count != 2} {
         fail "could not set vclamp to $command V in the ac deck"
     }
     set log [simulate ac_$label $text]

@@ -16,6 +16,14 @@ proc ngspice_errors {log} {
     return [regexp -all -inline -line -nocase {^\s*(?:error|fatal)\y.*$|^.*(?:simulation\(s\) aborted|interrupted due to error|timestep too small|out of range for|no such command|unable to open|undefined parameter).*$} $log]
 }
 
+# a "name = value" figure from a log; the caller's fail ends the run without it
+proc figure {log name source} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+        fail "$source printed no $name"
+    }
+    return $value
+}
+
 # runs ngspice on FOLDER/NAME.sp and returns its log; the caller's fail ends
 # the run on any error
 proc ngspice_run {folder name {flags ""}} {

@@ -44,10 +44,7 @@ set step 5e-6
 set card [string trim [need $modeldir/model.params]]
 set log [need $modeldir/command.log]
 foreach name {in_white_fa2hz in_flicker_fa2 in_rms_pa bw_10m_khz} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-        fail "the model run in $modeldir printed no $name"
-    }
-    set figure($name) $value
+    set figure($name) [figure $log $name "the model run in $modeldir"]
 }
 set white [expr {$figure(in_white_fa2hz)*1e-30}]
 set flicker [expr {$figure(in_flicker_fa2)*1e-30}]
@@ -78,7 +75,7 @@ set header [regexp -all -inline -line {^\.(?:param|temp).*$} [need $modeldir/hea
 foreach {label leak seed} {noleak 1e15 1 leak 100meg 2} {
     set folder $recorddir/$label
     file mkdir $folder
-    file delete -- $folder/record.raw $folder/record.log
+    file delete -- $folder/record.raw
     file copy -force $modeldir/doupatch.osdi $folder/doupatch.osdi
     file copy -force $root/benches/record.sp $folder/record.sp
     spill $folder/noise.spice $sections
@@ -87,13 +84,7 @@ foreach {label leak seed} {noleak 1e15 1 leak 100meg 2} {
         $card \
         ".param quiet=$quiet width=$width period=$period pulses=$pulses rleak=$leak"]] "\n"]\n
     note "$label: ngspice, $stop s at $step s steps"
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b -D step=$step -D stop=$stop record.sp > record.log 2>&1"}]} {
-        fail "ngspice failed, see $folder/record.log"
-    }
-    set text [slurp $folder/record.log]
-    foreach line [ngspice_errors $text] {
-        fail "ngspice: [string trim $line], see $folder/record.log"
-    }
+    ngspice_run $folder record "-D step=$step -D stop=$stop"
     note "$label: done"
 }
 

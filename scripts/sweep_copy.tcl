@@ -15,28 +15,19 @@ foreach old [glob -nocomplain -type f [file join $dest $corner.*] [file join $de
     file delete -- $old
 }
 
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
+source [file join [pwd] benches run.tcl]
+
+proc headed {path header text} {
+    spill $path "$header\n\n$text"
 }
 
-proc spill {path header text} {
-    set file [open $path w]
-    puts $file $header
-    puts $file ""
-    puts -nonewline $file $text
-    close $file
-}
-
-spill [file join $dest $corner.signoff.txt] $header [slurp $console]
+headed [file join $dest $corner.signoff.txt] $header [slurp $console]
 
 set table [file join $spec table.md]
 if {[file exists $table]} {
-    spill [file join $dest $corner.table.md] $header [slurp $table]
+    headed [file join $dest $corner.table.md] $header [slurp $table]
 } else {
-    spill [file join $dest $corner.table.md] $header "no figures table: the simulation wrote none\n"
+    headed [file join $dest $corner.table.md] $header "no figures table: the simulation wrote none\n"
 }
 
 # runs of this corner: CORNER or CORNER_NAME_VALUE...
@@ -94,6 +85,6 @@ foreach folder [lsort $runs] {
             }
         }
     }
-    spill [file join $dest $name.log] "$header\ncells: [join $cells {; }]\nlog: [file tail $log] of run $name, figures, curve lines, errors and warnings" \
+    headed [file join $dest $name.log] "$header\ncells: [join $cells {; }]\nlog: [file tail $log] of run $name, figures, curve lines, errors and warnings" \
         [join $kept \n]\n
 }
