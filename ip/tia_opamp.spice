@@ -11,8 +11,8 @@ xmb6 vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 
 * switch reference, composite nmos diode
 xmb7 vsw ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmb8 vsw vsw sw1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; vth_n + 0.4 V, 1.30 V at ss_cold
-xmb9 sw1 vsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb8 vsw vsw sw1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; vth_n + 0.25 V, handover 90 % done by 1.27 V at ss_cold
+xmb9 sw1 vsw vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * class-ab references
 xmb10 vabn ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -74,11 +74,11 @@ xmn2 a1 inn ntail ntail sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=40
 xm5 a1 b1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; l=2 for 1/f, vov 0.4 V for a fast mirror
 xm6 a2 b1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xm7 b1 vcp a1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; left cascode noise reaches the mirrors, l=1 for 1/f
-xm8 gp vcp a2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm8 gp vcp a2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; as xm7, unequal cascodes made a 2 mV offset step over the handover
 xm9 c1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; l=2 for 1/f
 xm10 c2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm11 d1 vcn c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; left cascode noise reaches the mirrors, l=1 for 1/f
-xm12 gn vcn c2 vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm12 gn vcn c2 vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; as xm11
 
 * floating source and class-ab control
 xmf1 d1 vfp b1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=27 l=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; sets the summing current, about 50 uA

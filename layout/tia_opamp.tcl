@@ -343,13 +343,13 @@ mos mirror2 n 8 2 15
 mos xm5 p 24 2 2
 mos xm6 p 24 2 2
 mos xm7 p 20 1 4
-mos xm8 p 20 0.5 2
+mos xm8 p 20 1 4
 mos xmf1 p 27 1 1
 mos xmab1 p 27 1 1
 mos xm9 n 24 2 1
 mos xm10 n 24 2 1
 mos xm11 n 20 1 2
-mos xm12 n 20 0.5 1
+mos xm12 n 20 1 2
 mos xmf2 n 11 1 1
 mos xmab2 n 11 1 1
 foreach name {mb0 mb1 mb3 mb7 mb10 mb16} { mos $name p 20 2 1 }
@@ -360,8 +360,8 @@ mos mb20 p 10 1 1
 mos mb21 p 8 2 1
 foreach name {mb2 mb5 mb13 mb19} { mos $name n 8 2 1 }
 mos mb4 n 1 2 1
-mos mb8 n 2 1 1
-mos mb9 n 2 1 1
+mos mb8 n 10 1 1
+mos mb9 n 10 1 1
 mos mb11 n 4 1 1
 mos mb12 n 15 0.5 1
 mos mb17 n 4 1 1
