@@ -545,7 +545,7 @@ untrimmed channel reads the 22 pF cell about 7 % high at 0 C and 10 % low at
 70 C on top of the resistor corner. The 4kT/Rf noise of the 10 Mohm range
 rises as Rf falls: at ff_hot, Rf's own share goes from 3.34 pA to 3.52 pA, and
 the channel's noise from 3.93 pA to an estimated 4.08 pA, below the 6 pA
-limit (hand estimate from the R4 figure and the kit's law).
+limit (an estimate from the R4 figure and the kit's law).
 
 Model
 -----

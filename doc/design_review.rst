@@ -2,7 +2,8 @@ Design review
 =============
 
 Three readings of the plan against the specification, by readers who had only
-those documents and who worked concrete cases by hand, found the faults below.
+those documents and who worked concrete cases by reading the plan and the
+kit's model files, without simulation, found the faults below.
 Each is listed with its failing case, its severity, the fix that went in, and
 the test or run that covers it, with its status. A status names the run that
 set it. "Open" means that the test or run has not been made yet, and the
@@ -50,13 +51,13 @@ First reading
      - PMOS pair in its own n-well tied to its tail, switch mirror ratio from
        the measured slope factors, both pairs in weak inversion.
      - Met. The kit's slope factors came out the other way round (n_n 2.16 to 2.20, n_p 2.00 to 2.08, from the tia bench at each corner), and the switch mirror is 15:14. dev_pct reads 4.17 % to 4.45 % over the three corners in 25 mV steps, and 4.08 % to 4.95 % over ten mismatch samples at tt (gm_flatness_mismatch), in R2. The gm/Id bench (gmid) sweeps one drawn finger of each pair device from a thousandth to ten times its operating current, found from the extracted follower's own gate voltage, at every corner: both pairs stay at IC 0.26 or below (highest the PMOS at ss_cold), and n_n/n_p at the operating currents reads 1.067 at tt, 1.054 at ss_cold and 1.078 at ff_hot against the mirror's 15/14 = 1.071, a predicted gm step of -0.4 %, +0.4 % and -1.1 % (``signoff sim signoff/doupatch.toml gmid`` at each corner, commit d9d3d01). In 10 mV steps (make sweep, commit d2b5cc2) dev_pct reads 4.48 % at tt, 4.23 % at ss_cold and 4.17 % at ff_hot.
-   * - DR4
+   * - DR3
      - No DC current flows at ``in``, so the output shows offset over Rf and
        not bias current.
      - blocks the input bias measurement
      - Bias taken as the voltage across the selected Rf over the same run's
        low-frequency transimpedance, with tight tolerances and gmin 1e-15.
-     - Replaced by DR13 for the input_bias row. The closed-loop cross-check (biasloop, row input_bias_loop) reads the bias the way this finding proposed, so the 10 pA test was run on it: a copy of commit 82647f3 with a 10 pA source into ``in`` moved the signed bias from +0.1941 to -9.8057 pA at ss_cold and from +0.1942 to -9.8058 pA at ff_hot, 70 C, a change of 10.000 pA at both (``signoff sim signoff/doupatch.toml biasloop`` at each corner, run once). Its first run found the bench dividing by the nominal Rf, which read the same 10 pA as 11.5 and 8.5 pA; the bench now divides by Rf's own value.
+     - Replaced by DR13 for the input_bias row. The closed-loop cross-check (biasloop, row input_bias_loop) reads the bias the way this finding proposed, so the 10 pA test was run on it: a copy of commit cb46b2b with a 10 pA source into ``in`` moved the signed bias from +0.1941 to -9.8057 pA at ss_cold and from +0.1942 to -9.8058 pA at ff_hot, 70 C, a change of 10.000 pA at both (``signoff sim signoff/doupatch.toml biasloop`` at each corner, run once). Its first run found the bench dividing by the nominal Rf, which read the same 10 pA as 11.5 and 8.5 pA; the bench now divides by Rf's own value.
    * - DR4
      - Integrating the whole step response counts the electrode's fast charge
        and misreads Cm by -10 % to +25 %.
@@ -83,7 +84,7 @@ First reading
        feedback zero moves up to 427 kHz.
      - degrades phase margin
      - GBW of at least 20 MHz at ff_hot as well as 15 MHz at ss_cold.
-     - Met. tia_gbw_hot reads 20.59 MHz at ff_hot on the extracted tia_opamp, and the loop bench reads 70.6 deg at ff_hot on the 1 Mohm range with 10 pF, in R2. The loop bench uses voltage injection alone. Middlebrook's two-injection result at the same break point, at ff_hot on the 1 Mohm range with 10 pF, reads 72.85, 71.81 and 70.54 deg at vclamp 0.3 V, 1.8 V and 3.3 V against 72.89, 71.84 and 70.58 deg by voltage injection, with the same crossover within 0.3 kHz (``signoff sim sweeps/loopcheck.toml loopcheck --corner ff_hot``, commit d9d3d01, run once outside CI). The crossover lies at 1.1 to 1.3 MHz, not the 0.5 to 0.6 MHz of the hand estimate. In 100 mV steps of vclamp with 10 pF (make sweep, commit d2b5cc2) the lowest margin is 70.6 deg at ff_hot on the 1 Mohm range at 3.3 V.
+     - Met. tia_gbw_hot reads 20.59 MHz at ff_hot on the extracted tia_opamp, and the loop bench reads 70.6 deg at ff_hot on the 1 Mohm range with 10 pF, in R2. The loop bench uses voltage injection alone. Middlebrook's two-injection result at the same break point, at ff_hot on the 1 Mohm range with 10 pF, reads 72.85, 71.81 and 70.54 deg at vclamp 0.3 V, 1.8 V and 3.3 V against 72.89, 71.84 and 70.58 deg by voltage injection, with the same crossover within 0.3 kHz (``signoff sim sweeps/loopcheck.toml loopcheck --corner ff_hot``, commit d9d3d01, run once outside CI). The crossover lies at 1.1 to 1.3 MHz, not the 0.5 to 0.6 MHz of the plan's one-pole estimate. In 100 mV steps of vclamp with 10 pF (make sweep, commit d2b5cc2) the lowest margin is 70.6 deg at ff_hot on the 1 Mohm range at 3.3 V.
    * - DR8
      - ngspice drops the Rf temperature coefficient, so bandwidth at ss_cold
        and noise at ff_hot read optimistic.
@@ -127,9 +128,9 @@ First reading
 Review of the first cut
 -----------------------
 
-The first cut was measured against cases it was never tuned on, and one more
-reader took the revised plan for layout, model, faults and crossings through
-concrete cases.
+The first cut was measured against cases it was never tuned on, and the
+revised plan for layout, model, faults and crossings was read once more
+against concrete cases, without simulation.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +165,7 @@ concrete cases.
        vclamp the bias is the ``in`` port current. Across the swing it is the
        current into the unselected branch, from the voltage over its measured
        resistance, because the selected branch then carries signal.
-     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check, the input_bias_loop row, takes its operating point from 1 ms of power-on transient alone at gmin 1e-15 and reltol 1e-7, because every dc method lands on a false point there. It divides the voltage over the selected Rf by Rf's own value from an ac test current in the same deck, and reads 0.1941 pA at ss_cold and 0.1942 pA at ff_hot, 70 C, 10 Mohm, vclamp at vref, against block sums of 0.194 pA at both points. Until the DR4 run below it divided by the nominal 10 Mohm and read 0.223 and 0.165 pA, the 15 % spread of Rf (see the design failures).
+     - Met. ib_pa reads 0.20 pA at ss_cold and 0.21 pA at ff_hot, 70 C, in R2. The port current and the unselected branch's current agree within 0.9 % at each quiet point. The closed-loop cross-check, the input_bias_loop row, takes its operating point from 1 ms of power-on transient alone at gmin 1e-15 and reltol 1e-7, because every dc method lands on a false point there. It divides the voltage over the selected Rf by Rf's own value from an ac test current in the same deck, and reads 0.1941 pA at ss_cold and 0.1942 pA at ff_hot, 70 C, 10 Mohm, vclamp at vref, against block sums of 0.194 pA at both points. Until the DR3 run above it divided by the nominal 10 Mohm and read 0.223 and 0.165 pA, the 15 % spread of Rf (see the design failures).
    * - DR14
      - The channel's own lag tau_f scales the fitted amplitude by
        tau/(tau - tau_f), so a cell of tau near 75 us reads 6.5 % high.
