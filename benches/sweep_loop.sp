@@ -34,6 +34,7 @@ cload out 0 20p
 * starts from vclamp
 .options noopiter gminsteps=0 nodedamping
 .nodeset v(in)={vset} v(tia_out)={vset} v(xrange.fb10)={vset} v(xrange.fb1)={vset}
+.include $ROOT/benches/chain.spice
 
 .control
 set num_threads=1

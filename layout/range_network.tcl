@@ -206,6 +206,19 @@ foreach {name layer x y index} [list \
   if {$index > 0} {port make $index}
 }
 
+# inner chain nodes keep their schematic names, so that benches can start
+# them at the command and check them after an operating point
+for {set unit 0} {$unit < 39} {incr unit} {
+  set pad [expr {$unit % 2 == 0 ? $pad_bottom : $pad_top}]
+  set x $finger([lindex $units_10m $unit])
+  box values ${x}um ${pad}um ${x}um ${pad}um
+  label r10_[expr {$unit + 1}] c metal1
+}
+foreach {name position pad} [list r1_1 39 $pad_bottom r1_2 28 $pad_top r1_3 17 $pad_bottom] {
+  box values $finger($position)um ${pad}um $finger($position)um ${pad}um
+  label $name c metal1
+}
+
 select top cell
 gds write range_network.gds
 quit -noprompt
