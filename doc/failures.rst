@@ -380,3 +380,29 @@ the voltage over Rf by the nominal 10 Mohm, while Rf is 11.5 and 8.5 Mohm at
 those corners, so the bias itself read 0.223 and 0.165 pA against block sums
 of 0.194 pA at both. The bench now takes Rf from an ac test current in the
 same deck and reads 0.1941 and 0.1942 pA, and the 10 pA test reads 10.000 pA.
+
+An offset step of 2 mV across the pairs' handover
+-------------------------------------------------
+
+The feedthrough peak of 5 to 7 pA per 10 mV near vclamp = 1.4 V came from the
+TIA itself: a follower of tia_opamp alone stepped its offset by 1.8 mV at tt,
+1.2 mV at ss_cold and 2.0 mV at ff_hot between the PMOS-only and the
+NMOS-only region (schematic, dc sweep of the common mode). The summing stage's
+right cascodes were half the size of the left ones (40/0.5 against 80/1 and
+20/0.5 against 40/1), so the folding nodes a1 and a2, and c1 and c2, sat at
+different voltages, and the difference changed as the handover moved the
+cascodes' currents. With equal cascodes the step is 0.11 mV at tt, 0.06 mV at
+ss_cold and 0.18 mV at ff_hot, and the slope outside the handover falls from
+up to 1.2e-3 to under 1e-4.
+
+The loop bench dead at low commands after the handover moved
+------------------------------------------------------------
+
+After the switch reference was widened, the loop bench printed a dead loop
+at vclamp 0.3 V and 0.675 V at ff_hot (10 pF, 10 Mohm) and at 0.3 V at tt
+(1 Mohm). Source stepping failed there, and the 1 ms transient fallback with
+100 ns steps ended with ``in`` at 254 kV and fb10 at -0.75 V, a false state of
+the res_xhigh_po chain. The chain's inner nodes carry their schematic names
+as labels in the range network's layout script, and the loop decks start
+every one of them at the command (benches/chain.spice). All 36 points then
+read a live margin at ff_hot.
