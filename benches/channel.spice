@@ -11,6 +11,8 @@ xdut vdd 0 in vcl vref rng out doupatch
 
 * start the range network at vclamp, away from the false points kilovolts off
 .nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref}
+.param vhold={vref}
+.include $ROOT/benches/chain_channel.spice
 
 * source impedances
 rsup vsup vdd 1

@@ -165,7 +165,7 @@ set include ".include $root/benches/channel.spice"
 set errors {}
 set errors1 {}
 foreach {label command} [list low 0.3 mid $vref high [expr {$vdd - 0.3}]] {
-    set nodes [format ".nodeset v(in)=%s v(xdut.tia_out)=%s v(xdut.xrange.fb10)=%s v(xdut.xrange.fb1)=%s\n" $command $command $command $command]
+    set nodes [format ".nodeset v(in)=%s v(xdut.tia_out)=%s v(xdut.xrange.fb10)=%s v(xdut.xrange.fb1)=%s\n.param vhold=%s\n" $command $command $command $command $command]
     set text [deck ac.sp]
     set count [expr {[string first $include $text] >= 0}]
     set text [string map [list $include $board$nodes] $text]

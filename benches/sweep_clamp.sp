@@ -13,6 +13,7 @@ iin 0 in dc 0 ac 0
 
 * start the range network at vclamp, as the loop bench does
 .nodeset v(in)={vset} v(xdut.tia_out)={vset} v(xdut.xrange.fb10)={vset} v(xdut.xrange.fb1)={vset}
+.param vhold={vset}
 
 .control
 set num_threads=1

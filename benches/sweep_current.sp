@@ -15,6 +15,7 @@ iin 0 in dc 0 ac 0 pwl(0 0 100u 0 4100u {iend})
 
 * start the range network at vclamp, as the loop bench does
 .nodeset v(in)={vclamp} v(xdut.tia_out)={vclamp} v(xdut.xrange.fb10)={vclamp} v(xdut.xrange.fb1)={vclamp}
+.param vhold={vclamp}
 
 .control
 set num_threads=1
