@@ -53,120 +53,153 @@ but ut 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
 set num_threads=1
-set alive = 1
 let vm = vddc/2
-
-* operating point and supply current at mid supply
-op
-let idd = -i(vsup)*1e6
-set idd = "$&idd"
-if abs(v(out) - vm) > 0.05
-  set alive = 0
-end
-if v(xdut.ptail) < vm
-  set alive = 0
-end
-if v(ibias) > vddc - 0.5
-  set alive = 0
-end
-if abs(v(outc) - vm) > 0.05
-  set alive = 0
-end
-let vsw = v(xdut.vsw)
-echo "vsw_v = $&vsw"
-let utv = v(ut)
-set ut = "$&utv"
-destroy all
-
-set pmmin = 1000
-set gbwmin = 1e12
 let vhigh = vddc - 0.3
 set vmid = "$&vm"
 set vhigh = "$&vhigh"
+
+* live check at each common mode: the follower output on its input, the
+* tail source with headroom and the pair or the switch conducting, the
+* bias diode and supply current alive, and the cin copy held at mid supply
+* by its slow loop; ntail floats up to about 1.2 V while the nmos pair is off
+set alive = 1
 foreach vc $vmid 0.3 $vhigh
   let vset = $vc
   alter vcm dc = vset
-  alter vinj acmag = 1
-  alter iinj acmag = 0
-  ac dec 40 1k 1g
-  let tv = -v(out)/v(inn)
-  let cin = -imag(i(vcin))/(2*pi*frequency)
-  let nn = 53.6e-6*mag(v(nrg))/$ut
-  let np = 50e-6*mag(v(vrep) - v(prg))/$ut
-  set vplot = $curplot
-  alter vinj acmag = 0
-  alter iinj acmag = 1
-  ac dec 40 1k 1g
-  let ti = i(vinj)/(1 - i(vinj))
-  let tv = {$vplot}.tv
-  let tl = (tv*ti - 1)/(tv + ti + 2)
-  let tmag = mag(tl)
-  let tph = 180/pi*cph(tl)
-  meas ac fc when tmag=1 fall=1
-  meas ac phc find tph when tmag=1 fall=1
-  let pm = 180 + phc
-  let pm = pm - 360*floor(pm/360)
-  let fcm = fc/1e6
-  echo "vcm $vc V: gbw $&fcm MHz, pm $&pm deg"
+  op
+  let offmv = 1000*(v(out) - vset)
+  let ptailv = v(xdut.ptail)
+  let ntailv = v(xdut.ntail)
+  let vswv = v(xdut.vsw)
+  let biasv = vddc - v(ibias)
+  let outcmv = 1000*(v(outc) - vm)
+  let iddv = -i(vsup)*1e6
+  echo "vcm $vc V: out - vcm $&offmv mV, ptail $&ptailv V, ntail $&ntailv V, vsw $&vswv V, vdd - ibias $&biasv V, outc - vmid $&outcmv mV, idd $&iddv uA"
+  if abs(offmv) > 5 or abs(outcmv) > 50
+    set alive = 0
+    echo "error: follower output off its input at vcm $vc V, out - vcm $&offmv mV, outc - vmid $&outcmv mV"
+  end
+  let pfloor = vset
+  if vswv < vset
+    let pfloor = vswv
+  end
+  if ptailv < pfloor + 0.3 or ptailv > vddc - 0.1 or ntailv < -0.05 or ntailv > vddc - 0.1
+    set alive = 0
+    echo "error: tail off its range at vcm $vc V, ptail $&ptailv V, ntail $&ntailv V"
+  end
+  if biasv < 0.5 or biasv > vddc - 0.3 or iddv < 150
+    set alive = 0
+    echo "error: bias dead at vcm $vc V, vdd - ibias $&biasv V, idd $&iddv uA"
+  end
   if vset = vm
-    let cinv = {$vplot}.cin
-    meas ac cin1 find cinv at=1e6
-    let cinp = cin1*1e12
-    let nnv = {$vplot}.nn
-    let npv = {$vplot}.np
-    let nn1 = nnv[0]
-    let np1 = npv[0]
-    let nratio = nn1/np1
-    echo "gbw_mhz = $&fcm"
-    echo "pm_deg = $&pm"
-    echo "cin_pf = $&cinp"
-    echo "n_n = $&nn1"
-    echo "n_p = $&np1"
-    echo "n_ratio = $&nratio"
-  end
-  if pm < $pmmin
-    set pmmin = "$&pm"
-  end
-  if fcm < $gbwmin
-    set gbwmin = "$&fcm"
+    set idd = "$&iddv"
+    set vsw = "$&vswv"
+    let utv = v(ut)
+    set ut = "$&utv"
   end
   destroy all
 end
-echo "pm_min_deg = $pmmin"
 
-* output swing, input driven 0.3 V beyond full scale each way
-let vlo = vm - 0.3
-let vhi = vm + 0.3
-alter vcm dc = vm
-dc vdrive $&vlo $&vhi 0.6
-let swlo = vecmin(v(outd))
-let swhi = vddc - vecmax(v(outd))
-echo "swing_lo_v = $&swlo"
-echo "swing_hi_v = $&swhi"
-destroy all
-
-* input-referred noise of the follower, less the 1 kohm source resistor
-alter vcm acmag = 1
-noise v(out) vcm dec 10 1 10meg
-echo "plot after noise: $curplot"
-setplot previous
-echo "plot after noise: $curplot"
-let kt4r = 4*1.380649e-23*($ut/8.617333e-5)*1e3
-let en = sqrt(abs(inoise_spectrum^2 - kt4r))
-let en1hz = en[0]
-let en1mhz = en[60]
-let fchk = frequency[60]
-echo "fchk $&fchk"
-let en_1hz_uv = en1hz*1e6
-let en_white_nv = en1mhz*1e9
-echo "en_1hz_uv = $&en_1hz_uv"
-echo "en_white_nv = $&en_white_nv"
-destroy all
-echo "gbw_min_mhz = $gbwmin"
+* follower loop at each common mode; the margin is folded into -180 to 180
+* deg, so an unstable follower reads negative and carries no bandwidth
+set stable = 1
 if $alive = 1
+  set pmmin = 1000
+  set gbwmin = 1e12
+  foreach vc $vmid 0.3 $vhigh
+    let vset = $vc
+    alter vcm dc = vset
+    alter vinj acmag = 1
+    alter iinj acmag = 0
+    ac dec 40 1k 1g
+    let tv = -v(out)/v(inn)
+    let cin = -imag(i(vcin))/(2*pi*frequency)
+    let nn = 53.6e-6*mag(v(nrg))/$ut
+    let np = 50e-6*mag(v(vrep) - v(prg))/$ut
+    set vplot = $curplot
+    alter vinj acmag = 0
+    alter iinj acmag = 1
+    ac dec 40 1k 1g
+    let ti = i(vinj)/(1 - i(vinj))
+    let tv = {$vplot}.tv
+    let tl = (tv*ti - 1)/(tv + ti + 2)
+    let tmag = mag(tl)
+    let tph = 180/pi*cph(tl)
+    let t1k = tmag[0]
+    meas ac fc when tmag=1 fall=1
+    meas ac phc find tph when tmag=1 fall=1
+    let pm = 180 + phc
+    let pm = pm - 360*floor((pm + 180)/360)
+    let fcm = fc/1e6
+    echo "vcm $vc V: gbw $&fcm MHz, pm $&pm deg, loop gain at 1 kHz $&t1k"
+    if t1k < 100 or pm <= 0
+      set stable = 0
+      echo "error: follower unstable or without gain at vcm $vc V, pm $&pm deg, loop gain at 1 kHz $&t1k"
+    end
+    if vset = vm
+      let cinv = {$vplot}.cin
+      meas ac cin1 find cinv at=1e6
+      let cinp = cin1*1e12
+      let nnv = {$vplot}.nn
+      let npv = {$vplot}.np
+      let nn1 = nnv[0]
+      let np1 = npv[0]
+      let nratio = nn1/np1
+      set gbwmid = "$&fcm"
+      set pmmid = "$&pm"
+      set cinmid = "$&cinp"
+      set nn = "$&nn1"
+      set np = "$&np1"
+      set nratio = "$&nratio"
+    end
+    if pm < $pmmin
+      set pmmin = "$&pm"
+    end
+    if fcm < $gbwmin
+      set gbwmin = "$&fcm"
+    end
+    destroy all
+  end
+  echo "pm_deg = $pmmid"
+  echo "pm_min_deg = $pmmin"
+end
+
+if $alive = 1 and $stable = 1
+  echo "vsw_v = $vsw"
+  echo "gbw_mhz = $gbwmid"
+  echo "gbw_min_mhz = $gbwmin"
+  echo "cin_pf = $cinmid"
+  echo "n_n = $nn"
+  echo "n_p = $np"
+  echo "n_ratio = $nratio"
   echo "idd_ua = $idd"
+
+  * output swing, input driven 0.3 V beyond full scale each way
+  let vlo = vm - 0.3
+  let vhi = vm + 0.3
+  alter vcm dc = vm
+  dc vdrive $&vlo $&vhi 0.6
+  let swlo = vecmin(v(outd))
+  let swhi = vddc - vecmax(v(outd))
+  echo "swing_lo_v = $&swlo"
+  echo "swing_hi_v = $&swhi"
+  destroy all
+
+  * input-referred noise of the follower, less the 1 kohm source resistor
+  alter vcm acmag = 1
+  noise v(out) vcm dec 10 1 10meg
+  setplot previous
+  let kt4r = 4*1.380649e-23*($ut/8.617333e-5)*1e3
+  let en = sqrt(abs(inoise_spectrum^2 - kt4r))
+  let en1hz = en[0]
+  let en1mhz = en[60]
+  let en_1hz_uv = en1hz*1e6
+  let en_white_nv = en1mhz*1e9
+  echo "en_1hz_uv = $&en_1hz_uv"
+  echo "en_white_nv = $&en_white_nv"
+  destroy all
 else
-  echo "tia bench: amplifier not alive at mid supply, no supply current"
+  echo "error: tia_opamp not alive or not stable as a follower, no gain, bandwidth, capacitance, swing, noise or supply figure"
 end
 .endc
 .end
