@@ -47,6 +47,30 @@ set k = 0
 repeat 9
   let vset = 0.3 + $k*(vddc - 0.6)/8
   alterparam vset = $&vset
+
+  * live check: in on the vclamp pin, and fb10, fb1 and a middle node of
+  * each chain inside the supply, away from the false points kilovolts off
+  reset
+  save in vcl xrange.fb10 xrange.fb1 xrange.r10_20 xrange.r1_2
+  op
+  let holdmv = 1000*(v(in) - v(vcl))
+  let outside = 0
+  foreach node xrange.fb10 xrange.fb1 xrange.r10_20 xrange.r1_2
+    if v($node) < -0.1 or v($node) > vddc + 0.1
+      let outside = 1
+    end
+  end
+  set live = 1
+  if abs(holdmv) > 5 or outside > 0
+    set live = 0
+  end
+  let fb10v = v(xrange.fb10)
+  let fb1v = v(xrange.fb1)
+  let r10v = v(xrange.r10_20)
+  let r1v = v(xrange.r1_2)
+  set held = "in - vcl $&holdmv mV, fb10 $&fb10v V, fb1 $&fb1v V, r10_20 $&r10v V, r1_2 $&r1v V"
+  echo "vclamp $&vset $held"
+
   reset
   save tia_drv tia_out
   ac dec 20 100 1g
@@ -55,16 +79,20 @@ repeat 9
   let tph = 180/pi*cph(t)
 
   * a clipped or dead loop has no gain at low frequency
-  if tmag[0] > 10
-    meas ac fc when tmag=1 fall=1
-    meas ac phc find tph when tmag=1 fall=1
-    let pm_deg = 180 + phc
-    let fc_khz = fc/1000
-    echo "pm_deg = $&pm_deg"
-    echo "vclamp $&vset fc_khz $&fc_khz"
+  if $live = 0
+    echo "error: loop not holding at vclamp $&vset, $held"
   else
-    echo "pm_deg = 0"
-    echo "error: loop dead at vclamp $&vset"
+    if tmag[0] > 10
+      meas ac fc when tmag=1 fall=1
+      meas ac phc find tph when tmag=1 fall=1
+      let pm_deg = 180 + phc
+      let fc_khz = fc/1000
+      echo "pm_deg = $&pm_deg"
+      echo "vclamp $&vset fc_khz $&fc_khz"
+    else
+      echo "pm_deg = 0"
+      echo "error: loop dead at vclamp $&vset"
+    end
   end
   let knext = $k + 1
   set k = "$&knext"

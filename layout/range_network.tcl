@@ -206,6 +206,27 @@ foreach {name layer x y index} [list \
   if {$index > 0} {port make $index}
 }
 
+# chain nodes under their schematic names, for benches that check them
+for {set unit 0} {$unit < 39} {incr unit} {
+  set from [lindex $units_10m $unit]
+  set to [lindex $units_10m [expr {$unit + 1}]]
+  set y [expr {$unit % 2 == 0 ? $pad_bottom : $pad_top}]
+  if {abs($from - $to) == 1} {
+    set x [expr {($finger($from) + $finger($to)) / 2.0}]
+    set layer metal1
+  } else {
+    set x $finger($from)
+    set layer metal2
+  }
+  box values ${x}um ${y}um ${x}um ${y}um
+  label r10_[expr {$unit + 1}] c $layer
+}
+foreach {name from to y} [list r1_1 39 28 $track_bottom r1_2 28 17 $track_in r1_3 17 6 $track_bottom] {
+  set x [expr {($finger($from) + $finger($to)) / 2.0}]
+  box values ${x}um ${y}um ${x}um ${y}um
+  label $name c metal2
+}
+
 select top cell
 gds write range_network.gds
 quit -noprompt
