@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: typ test unit signoff layout layout-plots crossings record sweep gnuplot pytest clean
 
-typ: gnuplot
+typ: layout gnuplot
 	$(SIGNOFF) sim signoff/doupatch.toml startup --corner tt
 	$(SIGNOFF) sim signoff/doupatch.toml ac --corner tt
 	$(SIGNOFF) sim signoff/doupatch.toml noise --corner tt
