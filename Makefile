@@ -55,15 +55,20 @@ record: layout gnuplot
 
 # the records too long for CI, one bench and corner at a time, because
 # signoff sim empties the bench's folder; every result, failed or not, is
-# copied to doc/sweeps/BENCH, and any failed simulation fails the target
-SWEEPS := sweep_loop sweep_gm sweep_noise sweep_current sweep_clamp
-SWEEP_CORNERS := tt ss_cold ff_hot
+# copied to doc/sweeps/BENCH, and any failed simulation fails the target;
+# make sweep SWEEPS=sweep_overload runs one sweep alone
+SWEEPS ?= sweep_loop sweep_gm sweep_noise sweep_current sweep_clamp sweep_overload
+SWEEP_CORNERS ?= tt ss_cold ff_hot
+SWEEP_JOBS ?= 3
 
 sweep: layout
+	@for bench in $(SWEEPS); do \
+	  grep -q "^name = \"$$bench\"$$" sweeps/sweep.toml || { echo "no bench $$bench in sweeps/sweep.toml"; exit 1; }; \
+	 done
 	@mkdir -p build/sweeps; failed=""; \
 	 for bench in $(SWEEPS); do \
 	  for corner in $(SWEEP_CORNERS); do \
-	    command="$(SIGNOFF) sim sweeps/sweep.toml $$bench --corner $$corner -j 3"; \
+	    command="$(SIGNOFF) sim sweeps/sweep.toml $$bench --corner $$corner -j $(SWEEP_JOBS)"; \
 	    echo "== $$bench $$corner start $$(date +%T): $$command"; start=$$(date +%s); \
 	    rm -rf build/signoff/sweep.sim.$$bench; \
 	    { $$command; echo $$? > build/sweeps/$$bench.$$corner.rc; } 2>&1 | tee build/sweeps/$$bench.$$corner.txt; \
