@@ -53,7 +53,7 @@ foreach folder [lsort $runs] {
         foreach line [split [slurp $log] \n] {
             set line [string trimright $line]
             if {[regexp {^\s*[A-Za-z_][A-Za-z0-9_.]*\s*=\s*\S} $line]
-                    || [regexp {^(vclamp|vcm) } $line]} {
+                    || [regexp {^(vclamp|vcm|command) } $line]} {
                 lappend kept $line
             } elseif {[regexp -nocase {error|warning|fatal|abort|fail|transient op} $line]} {
                 set line [string trim $line]
