@@ -11,7 +11,9 @@ their schematics. It runs each bench at each corner in turn with::
 
 prints a line as each bench and corner starts and ends, copies every result
 here, failed or not, and exits non-zero when any simulation failed or a
-limit row was missed.
+limit row was missed. ``make sweep SWEEPS=sweep_overload`` runs one sweep
+alone (a name that is not a bench of ``sweeps/sweep.toml`` stops the target),
+and ``SWEEP_JOBS=2`` lowers the number of parallel runs.
 
 Files
 -----
@@ -28,7 +30,7 @@ names the command that made it, the commit it ran on and its exit code.
     reason of any run that gave no value.
 ``RUN.log``
     from each run's log: the printed figures, one curve line a point
-    (``vclamp ...`` or ``vcm ...``), and every error and warning line,
+    (``vclamp ...``, ``vcm ...`` or ``command ...``), and every error and warning line,
     repeats counted. For the noise bench it is the command's whole output.
     No raw file or waveform is kept.
 
@@ -74,6 +76,29 @@ sweep_clamp (``benches/sweep_clamp.sp``)
     over the nominal Rf (10 Mohm and 1 Mohm). A point prints nothing unless
     the loop gain at 1 mHz is above 70 dB, the transimpedance is within
     30 % of Rf and out sits within 100 mV of vref.
+
+sweep_overload (``benches/sweep_overload.sp``)
+    overload recovery on the 10 Mohm range with the electrode in the bath,
+    10 Mohm from ``in`` to vref beside the 4 pF electrode. The command
+    steps through the 1 kohm source with 1 us edges from vref to 0.3 V
+    (command=0.3) or to vdd - 0.3 V (command=vdd-0.3) at 20 us, holds
+    there for 1 ms, which saturates the TIA, and returns to vref at
+    1021 us. The transient runs to 1271 us with a maximum step of 50 ns
+    throughout, because larger steps under ngbehavior=hsa can throw the
+    chain's inner nodes to a false state kilovolts off when tia_out swings
+    across its range. in_recovery_us is the time from the release edge
+    until ``in`` stays within 1 mV of its value before the step, which is
+    the command plus the standing clamp error (clamp_err_mv, about -1 mV
+    at vref). out_recovery_us is the time until ``out`` stays within
+    100 uV of its final value, the mean of the last 30 us. A run prints
+    no figure when any of the 39 inner nodes of the 10 Mohm chain, the
+    three of the 1 Mohm chain, fb10, fb1, ``in`` or tia_out leaves -0.5 V
+    to vdd + 0.5 V at any time of the run, when ``in`` is not within 5 mV
+    of the vclamp pin and ``out`` within 50 mV of vref before the step,
+    or when the channel has not recovered by the end (``in`` within 1 mV,
+    ``out`` within 50 mV of vref and drifting under 30 uV over the last
+    80 us). The chain nodes are labelled in the range network's layout
+    under their schematic names, so the extracted netlist keeps them.
 
 A broken circuit prints no figure: with tia_opamp's bias input cut (its
 schematic with the port renamed, a scratch configuration outside the
