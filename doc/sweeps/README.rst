@@ -237,6 +237,23 @@ rest, so a 10 mV step near 0.3 V at ff_hot reads 14 pA on 10 Mohm, and one
 in the pairs' handover near 1.4 V reads 5 to 7 pA at tt and ss_cold. The
 same output change reads ten times the current on 1 Mohm.
 
+The overload sweep was run alone, ``make sweep SWEEPS=sweep_overload
+SWEEP_JOBS=2`` on commit e400d82, which exited 0 after 8 min 12 s (tt
+198 s, ss_cold 153 s, ff_hot 136 s, two runs at a time, 15 min of CPU in
+all). tia_opamp is being redesigned, so these figures will be rerun. In
+every run the chain nodes, fb10, fb1, ``in`` and tia_out stayed within
+-7 mV and vdd + 6 mV, and the channel held ``in`` within 1 mV and ``out``
+within 0.4 uV of their final values over the last 80 us. Recovery after
+a 1 ms command at the range limit, 10 Mohm range, electrode in the bath:
+
+======== ============= ============= ============= ============= ============
+Corner   in, 0.3 V     in, vdd-0.3 V out, 0.3 V    out, vdd-0.3  clamp error
+======== ============= ============= ============= ============= ============
+tt       19.5 us       20.6 us       60.8 us       61.9 us       -0.97 mV
+ss_cold  20.3 us       21.5 us       73.2 us       74.4 us       -0.89 mV
+ff_hot   17.9 us       19.2 us       49.6 us       50.8 us       -0.80 mV
+======== ============= ============= ============= ============= ============
+
 Notes
 -----
 
