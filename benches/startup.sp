@@ -17,9 +17,10 @@ set pass = 0
 repeat 2
   if $pass = 0
     save vdd out @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
-    * steps over 100 ns let one newton iterate put in at volts above vdd, where
-    * the res_xhigh_po bodies run away to kilovolts and stay there
-    tran 0.5u 0.65m 0 100n
+    * steps over 50 ns let one newton iterate put in at volts above vdd, where
+    * the res_xhigh_po bodies run away to kilovolts and stay there; 100 ns was
+    * not enough at tt on the extracted core
+    tran 0.5u 0.65m 0 50n
   else
     alterparam tramp=1m
     reset

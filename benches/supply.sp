@@ -9,9 +9,10 @@ vcls vcls 0 {vref}
 .control
 set num_threads=1
 save i(vsup) out @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
-* steps over 100 ns let one newton iterate put in at volts above vdd, where
-* the res_xhigh_po bodies run away to kilovolts and stay there
-tran 0.5u 200u 0 100n
+* steps over 50 ns let one newton iterate put in at volts above vdd, where
+* the res_xhigh_po bodies run away to kilovolts and stay there; 100 ns was
+* not enough at tt on the extracted core
+tran 0.5u 200u 0 50n
 
 let last = length(time) - 1
 let outend = v(out)[last]
