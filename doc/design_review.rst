@@ -206,3 +206,134 @@ against concrete cases, without simulation.
      - degrades the cell's Rm and the holding potential
      - Report the clamp error and the command feedthrough in the datasheet.
      - Reported. make sweep (commit d2b5cc2) records ``in - vclamp`` and the feedthrough in 100 mV steps on both ranges at every corner. The clamp error spans +1.28 to -1.43 mV at ff_hot, as in the failing case, but the feedthrough is larger than its estimate: up to 14.3 pA per 10 mV step on 10 Mohm at ff_hot (0.3 V) and 5 to 7 pA near the handover at 1.4 V at tt and ss_cold, because the output offset changes with the command as well. The datasheet lists both. The TIA's offset change has not been reduced.
+
+Third reading: clamp accuracy and the modes
+-------------------------------------------
+
+The signed-off channel was measured against cases it was never tuned on, a
+seal test among them, and the plan's new sections on clamp accuracy and on
+the modes were read once more against concrete cases, without simulation.
+DR21 to DR23 belong to the modes, which are not built yet, and stay open
+with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR20
+     - With no cell, a 10 mV command step reads -0.8 to -2.5 pA at tt,
+       -1.5 to -14.5 pA at ff_hot and -5 to -7 pA in the pairs' handover
+       near 1.4 V, so a 10 Gohm seal reads negative and a 1 Gohm seal 4 % to
+       40 % off.
+     - blocks the seal test
+     - The handover completes below vref - 0.2 V at every corner, the TIA's
+       own offset step is cut (DR24), and the difference amplifier's op-amp
+       reaches 80 dB of CMRR. The mismatch share is reported, and the user
+       subtracts each channel's feedthrough measured with the well open.
+     - FIGURES_DR20
+   * - DR21
+     - The series-resistance correction feeds back the current that charges
+       the electrode through Rf, and needs a lag longer than the uncorrected
+       cell.
+     - blocks rsc_speed and rsc_margin
+     - Electrode capacitance compensation before the correction.
+     - Open. The modes are not built yet; rscomp, cpcomp and their rows are
+       on the pending list.
+   * - DR22
+     - A fixed correction code is full correction at the slow corner, where
+       codes 14 and 15 oscillate.
+     - blocks rsc_margin at ss_cold
+     - The benches pick the code from the corner's Rf.
+     - Open, with the modes.
+   * - DR23
+     - The current clamp's rows do not fit the model cell, and offsets
+       inject current.
+     - blocks cc_current and mode_change
+     - cc_current as a slope, the zero-command current reported with its
+       sigma, a budget for the bootstrap's gain error.
+     - Open, with the modes.
+   * - DR24
+     - The TIA's own step in the handover, about 0.63 mV, cannot be lowered
+       by moving the handover.
+     - blocks feedthrough_range
+     - The summing stage's cascodes are equal on both sides.
+     - FIGURES_DR24
+   * - DR25
+     - The output sits at -7.3 mV at tt and -11.5 mV at ff_hot with no
+       current, -0.73 nA of false holding current on 10 Mohm.
+     - degrades the holding-current reading
+     - The difference amplifier's second stage is sized against its load
+       mirror's current density.
+     - FIGURES_DR25
+   * - DR26
+     - Supply ripple reads as 6 to 8 pA per mV at 10 kHz on 10 Mohm.
+     - degrades noise in a multi-channel chip
+     - The difference amplifier's op-amp is reworked for supply rejection.
+     - FIGURES_DR26
+   * - DR27
+     - After an overload the simulation can sit on a false kilovolt state of
+       the resistor chain that looks like a latch.
+     - hides overload recovery
+     - Overload transients carry a 50 ns maximum step, and every chain node
+       is checked at every time point.
+     - FIGURES_DR27
+
+Bench findings
+--------------
+
+A reading of the benches found places where a dead, unstable or numerically
+false circuit could still print a passing figure. Each is mended and was
+shown once on a broken copy, which now prints an error and no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Broken copy, status
+   * - BF1
+     - The tia bench folded the phase margin into 0 to 360 deg, so an
+       unstable follower at -20 deg printed 340 deg and passed
+       tia_follower_margin, then tia_gbw and tia_gbw_hot. It printed its
+       lowest figures whatever its live check said, and checked the
+       operating point at mid supply alone.
+     - blocks tia_follower_margin, tia_gbw and tia_gbw_hot
+     - The margin is folded into -180 to +180 deg. An operating point at
+       each common mode (vdd/2, 0.3 V and vdd - 0.3 V) checks that the
+       output follows within 5 mV, the tail nodes, the bias line and the
+       supply current, and every figure is printed only when it passes and
+       the follower is stable with gain.
+     - FIGURES_BF1
+   * - BF2
+     - The loop bench checked only that the loop gain at 100 Hz exceeded 10.
+     - blocks phase_margin
+     - Before each margin an operating point checks that ``in`` holds within
+       5 mV of the vclamp pin and that fb10, fb1 and the middle node of each
+       chain (r10_20, r1_2) lie within the supply.
+     - FIGURES_BF2
+   * - BF3
+     - The offset bench could read the offset from the 1 ms transient
+       fallback, which leaves about 1.5 mV at ``out``.
+     - degrades offset_sigma and the offset row
+     - FIX_BF3
+     - FIGURES_BF3
+   * - BF4
+     - After the switch reference moved, the loop bench's transient fallback
+       ended on a false state of the 10 Mohm chain (``in`` at 254 kV) at
+       vclamp 0.3 V and 0.675 V at ff_hot, and the model bench's at 0.3 V
+       at tt. The loop bench printed a dead loop, which signoff reads as a
+       miss.
+     - blocks phase_margin and model_bw
+     - Every chain node carries its schematic name as a label in the range
+       network's layout, and every channel and loop deck starts each of them
+       at the hold potential (benches/chain.spice,
+       benches/chain_channel.spice).
+     - FIGURES_BF4
