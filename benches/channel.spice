@@ -6,8 +6,10 @@
 xdut vdd 0 in vcl vref rng out doupatch
 
 * plain newton lands the floating range network on false operating points
-* kilovolts away, so the operating point comes from damped source stepping
-.options noopiter gminsteps=0 nodedamping
+* kilovolts away, so the operating point comes from dynamic gmin stepping,
+* which holds every floating node near ground at first, then from damped
+* source stepping
+.options noopiter nodedamping
 
 * start the range network at vclamp, away from the false points kilovolts off
 .nodeset v(in)={vref} v(xdut.tia_out)={vref} v(xdut.xrange.fb10)={vref} v(xdut.xrange.fb1)={vref}

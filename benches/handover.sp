@@ -23,7 +23,7 @@ xrep repdm repg 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 m=14 ad=2.32 as=2.32 pd
 set num_threads=1
 let vtop = vddc - 0.3
 save cm inp out xdut.ptail vrep#branch
-dc vcm 0.3 $&vtop 0.01
+dc vcm 0.3 $&vtop 0.02
 
 * live follower at every point
 let follow = vecmax(abs(v(out) - v(inp)))

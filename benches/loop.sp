@@ -29,20 +29,20 @@ rrng vrngs rng 1k
 cel in 0 {cin}
 cload out 0 20p
 
-* damped source stepping, see benches/channel.spice; it still lands on
+* gmin and damped source stepping, see benches/channel.spice; it still lands on
 * false points kilovolts away at some vclamp values unless the range network
 * starts from vclamp
-.options noopiter gminsteps=0 nodedamping
+.options noopiter nodedamping
 .nodeset v(in)={vset} v(tia_out)={vset} v(xrange.fb10)={vset} v(xrange.fb1)={vset}
 .include $ROOT/benches/chain.spice
 
 .control
 set num_threads=1
 
-* source stepping can fail on the range network, and ngspice's 10 us
-* transient fallback then stops mid-slew; 1 ms from power-on reaches the
-* channel's real operating point
-optran 0 0 1 100n 1m 0
+* gmin and source stepping can fail on the range network, and ngspice's
+* 10 us transient fallback then stops mid-slew; 1 ms from power-on reaches
+* the channel's real operating point
+optran 0 1 1 100n 1m 0
 
 set k = 0
 repeat 9

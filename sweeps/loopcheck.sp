@@ -28,13 +28,13 @@ cel in 0 {cin}
 cload out 0 20p
 
 * as benches/loop.sp
-.options noopiter gminsteps=0 nodedamping
+.options noopiter nodedamping
 .nodeset v(in)={vset} v(tia_out)={vset} v(xrange.fb10)={vset} v(xrange.fb1)={vset}
 .include $ROOT/benches/chain.spice
 
 .control
 set num_threads=1
-optran 0 0 1 100n 1m 0
+optran 0 1 1 100n 1m 0
 
 set k = 0
 foreach name lo mid hi
