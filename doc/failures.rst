@@ -406,3 +406,105 @@ the res_xhigh_po chain. The chain's inner nodes carry their schematic names
 as labels in the range network's layout script, and the loop decks start
 every one of them at the command (benches/chain.spice). All 36 points then
 read a live margin at ff_hot.
+
+The difference amplifier's second stage at a thirteenth of the load's density
+-----------------------------------------------------------------------------
+
+The output sat at -7.3 mV at tt and -11.5 mV at ff_hot with no current. The
+load mirror (30/20) ran at about thirteen times the current density of the
+second-stage device (80/1 at eight units of current), so d1 sat at 1.33 V and
+x1 at 0.91 V, and that imbalance times the pair's output conductance, which
+moves with common mode, set both the offset and a CMRR near 52 dB. An ideal
+tail gained only 1.6 dB. The load is now 216/12 and the second stage 160/2,
+at the same current density, and cascodes on the pair take its output
+conductance out of the first stage's gain.
+
+A longer load mirror cut the difference amplifier's margin
+----------------------------------------------------------
+
+The first longer load mirror brought its pole near the loop's crossing and
+cut the margin to 55 deg at ff_hot. The load is l = 12, and the compensation
+capacitor now reaches the first stage through the pair cascode's source
+(cascode compensation, with 3.6 kohm in series), which gives 67 deg at
+ff_hot.
+
+Finite gain left an offset of 0.3 mV
+------------------------------------
+
+With 85 dB of open-loop gain the output sat -3 vref/A, about 0.3 mV, from
+vref. The pair cascodes raise the first stage's gain, and the difference
+amplifier's own offset is now under 0.04 mV.
+
+Pair cascodes with their body on vdd
+------------------------------------
+
+Body effect put the cascodes into triode at high common mode, and the CMRR
+fell to 52 dB at ff_hot. Each cascode sits in its own n-well tied to its
+source.
+
+The CMRR bench read against ground
+----------------------------------
+
+The first CMRR deck measured ``out`` against ground, so the 100 ohm of the
+vref source added a -75 dB term. ``out`` is taken against the vref pin.
+
+Power-up transients ran away at tt after the difference amplifier changed
+---------------------------------------------------------------------------
+
+With 100 ns steps the supply bench's fast ramp put ``in`` at 1070 V at tt on
+the extracted core. It depends on the trajectory, and other sizings had
+passed. The supply and startup benches step at 50 ns, which makes the
+startup run at tt about 155 s instead of 128 s.
+
+An offset check that failed the working channel
+-----------------------------------------------
+
+The first mend of the offset bench required a following transient to stand
+still, but the transient's steady state sits 1.2 mV from the dc operating
+point at tt (123 pA through Rf). A second version compared 1 ms and 2 ms
+transient fallbacks; it ran over 15 minutes at ss_cold, accepted a settled
+fallback, and at ff_hot the 2 ms fallback ended 1.13 mV from the converged
+point. The bench now takes only a converged operating point, solved twice
+from a reset circuit, and prints an error when the two differ by more than
+10 uV.
+
+Supply ripple through the TIA, not the difference amplifier
+-----------------------------------------------------------
+
+The supply-rejection row was expected to follow the difference amplifier's
+rework, but the channel read the same 2.7 pA/mV at 5 kHz at tt with the
+difference amplifier on a clean supply, and 0.57 pA/mV with tia_opamp on a
+clean supply. tia_opamp's folding nodes a1 and a2 follow vdd at 0.98 V/V,
+because the cascode bias vcp is taken from a PMOS diode to vdd, and they
+reach ``in`` through the NMOS pair's gate-drain capacitance. The row stays
+on the pending list (see the datasheet's misses).
+
+The tia bench passed an unstable follower
+-----------------------------------------
+
+The bench folded the phase margin into 0 to 360 deg. A copy of tia_opamp
+without its Miller capacitors read a margin of 276.75 deg and a GBW of
+95.78 MHz and passed all three of its rows. The margin is folded into -180
+to +180 deg and every figure is gated on a live operating point and a stable
+follower at each common mode.
+
+Labels that moved the noise bench's operating point
+---------------------------------------------------
+
+Labelling the chain nodes in the range network's layout reorders the
+extracted netlist. With one set of label positions the noise bench's source
+stepping failed at tt and its 10 us transient fallback stopped mid-slew,
+and the bench printed its error. Labels on the metal1 pads at each unit's
+end, the set kept, gave a converged operating point at every corner.
+
+Source stepping that always failed at vclamp 0.3 V
+--------------------------------------------------
+
+At vclamp = 0.3 V damped source stepping failed at every corner, and the
+1 ms transient fallback then ended on the real point or on a false state of
+the chain (``in`` at 10 kV, or "timestep too small"), depending on small
+changes of any block: the reworked difference amplifier failed at tt, and
+two neighbouring sizings of it passed. Every channel deck now tries dynamic
+gmin stepping first, which holds each floating node near ground while the
+circuit comes up; it converges at 0.3 V in about 4 s where the fallback took
+35 to 90 s.
