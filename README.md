@@ -33,50 +33,64 @@ corner, margin and source, the model, area, misses and the main curves.
 
 ## Results
 
-Every row is met. The table is the datasheet's, with the same figures.
+Every row of the specification is met. Of the project's own rows, one is
+missed and stands on the pending list: supply_rejection, where supply ripple
+reaches the input through tia_opamp (see the datasheet's misses). The table is
+the datasheet's, with the same figures.
 
 | Row | Figure | Limit | Worst | Corner (range) | Margin | Source |
 |---|---|---|---|---|---|---|
-| noise | input noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF | at most 6 pA | 3.93 pA | ff_hot (2.98 to 3.93) | 2.07 pA | extracted |
-| noise_typ | input noise at tt (stretch) | at most 4 pA | 3.37 pA | tt | 0.63 pA | extracted |
+| noise | input noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF | at most 6 pA | 3.91 pA | ff_hot (2.96 to 3.91) | 2.09 pA | extracted |
+| noise_typ | input noise at tt (stretch) | at most 4 pA | 3.35 pA | tt | 0.65 pA | extracted |
 | bw_10m | -3 dB bandwidth, 10 Mohm, 4 pF | at least 20 kHz | 26.3 kHz | ss_cold (26.3 to 44.6) | 6.3 kHz | extracted |
-| bw_1m | -3 dB bandwidth, 1 Mohm, 4 pF | at least 200 kHz | 263 kHz | ss_cold (263 to 473) | 63 kHz | extracted |
-| phase_margin | loop phase margin, both ranges, 4 and 10 pF, vclamp 0.3 V to vdd - 0.3 V | at least 55 deg | 70.6 deg | ff_hot, 1 Mohm, 10 pF (70.6 to 89.6) | 15.6 deg | extracted |
-| gm_flatness | input-pair gm deviation over common mode | at most 20 % | 4.45 % | tt (4.17 to 4.45) | 15.5 % | extracted tia_opamp |
-| gm_flatness_mismatch | the same, ten mismatch samples at tt | at most 20 % | 4.95 % | tt sample 2 (4.08 to 4.95) | 15.0 % | extracted tia_opamp |
+| bw_1m | -3 dB bandwidth, 1 Mohm, 4 pF | at least 200 kHz | 260 kHz | ss_cold (260 to 465) | 60 kHz | extracted |
+| phase_margin | loop phase margin, both ranges, 4 and 10 pF, vclamp 0.3 V to vdd - 0.3 V | at least 55 deg | 70.5 deg | ff_hot, 1 Mohm, 10 pF (70.5 to 90.0) | 15.5 deg | extracted |
+| gm_flatness | input-pair gm deviation over common mode | at most 20 % | 5.08 % | ss_cold (4.18 to 5.08) | 14.9 % | extracted tia_opamp |
+| gm_flatness_mismatch | the same, ten mismatch samples at tt | at most 20 % | 5.70 % | tt sample 5 (3.96 to 5.70) | 14.3 % | extracted tia_opamp |
 | input_bias | input bias at 70 C with switch leakage, both ranges | at most 5 pA | 0.214 pA | ff_hot (0.201 to 0.214) | 4.79 pA | extracted range_network and tia_opamp |
-| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref | at most 5 pA | 0.194 pA | ff_hot (0.194 to 0.194) | 4.81 pA | extracted |
+| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref | at most 5 pA | 0.194 pA | ss_cold (0.194 to 0.194) | 4.81 pA | extracted |
 | supply_current | supply current, idle | at most 850 uA | 649 uA | tt | 201 uA | extracted |
-| cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, ten samples | 20.9 to 23.1 pF | 22.18 pF | tt sample 2 (21.96 to 22.18) | 0.92 pF | extracted |
-| cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.34 pF | ss_cold (18.70 to 25.34) | 3.26 pF | extracted |
-| startup | settling after a 1 us and a 1 ms supply ramp | at most 500 us | 109 us | ss_cold (52 to 109) | 391 us | extracted |
-| diffamp_margin | difference amplifier phase margin | at least 55 deg | 62.6 deg | ff_hot (62.6 to 73.0) | 7.6 deg | schematic |
-| model_bw | model 10 Mohm bandwidth against the transistors, three commands | at most 10 % | 1.29 % | ss_cold (0.79 to 1.29) | 8.7 % | model against extracted |
-| nonlinearity | nonlinearity over +-100 nA, 10 Mohm (stretch) | at most 0.1 % | 0.022 % | ss_cold (0.012 to 0.022) | 0.078 % | extracted |
-| offset_sigma | untrimmed output offset, mismatch sigma (stretch) | reported | 2.98 mV | tt, 20 samples |  | extracted |
-| range_ratio_sigma | range ratio, relative mismatch sigma (stretch) | reported | 0.31 % | tt, 20 samples |  | extracted |
+| cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, ten samples | 20.9 to 23.1 pF | 21.91 pF | tt sample 6 (21.91 to 22.06) | 1.01 pF | extracted |
+| cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.34 pF | ss_cold (18.71 to 25.34) | 3.26 pF | extracted |
+| startup | settling after a 1 us and a 1 ms supply ramp | at most 500 us | 108 us | ss_cold (53 to 108) | 392 us | extracted |
+| diffamp_margin | difference amplifier phase margin | at least 55 deg | 67.0 deg | ff_hot (67.0 to 73.2) | 12.0 deg | schematic |
+| model_bw | model 10 Mohm bandwidth against the transistors, three commands | at most 10 % | 1.44 % | ss_cold (0.67 to 1.44) | 8.56 % | model against extracted |
+| nonlinearity | nonlinearity over +-100 nA, 10 Mohm (stretch) | at most 0.1 % | 0.023 % | ss_cold (0.013 to 0.023) | 0.077 % | extracted |
+| offset_sigma | untrimmed output offset, mismatch sigma (stretch) | reported | 2.80 mV | tt, 20 samples |  | extracted |
+| range_ratio_sigma | range ratio, relative mismatch sigma (stretch) | reported | 0.39 % | tt, 20 samples |  | extracted |
 | rf_10m_typ | 10 Mohm Rf, range_network alone | 9.9 to 10.1 Mohm | 10.001 Mohm | tt | 0.099 Mohm | extracted range_network |
 | rf_1m_typ | 1 Mohm Rf, range_network alone | 0.99 to 1.01 Mohm | 0.99999 Mohm | tt | 0.0100 Mohm | extracted range_network |
 | switch_leak | unselected-range current at 70 C, range_network alone | at most 1 pA | 0.395 pA | ff_hot (0.258 to 0.395) | 0.605 pA | extracted range_network |
-| tia_gbw | tia_opamp GBW, lowest over common mode | at least 15 MHz | 20.6 MHz | ff_hot (20.6 to 21.4) | 5.6 MHz | extracted tia_opamp |
-| tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 20.6 MHz | ff_hot | 0.59 MHz | extracted tia_opamp |
-| tia_follower_margin | tia_opamp follower margin into 5 pF | at least 60 deg | 62.9 deg | ff_hot (62.9 to 67.6) | 2.9 deg | extracted tia_opamp |
-| diffamp_noise | diffamp noise against sqrt(6 4kTR + 9 en^2), 20 to 100 kHz | at most 5 % | 0.13 % | ss_cold (0.02 to 0.13) | 4.87 % | schematic |
+| tia_gbw | tia_opamp GBW, lowest over common mode | at least 15 MHz | 20.8 MHz | ff_hot (20.8 to 21.4) | 5.8 MHz | extracted tia_opamp |
+| tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 20.8 MHz | ff_hot | 0.82 MHz | extracted tia_opamp |
+| tia_follower_margin | tia_opamp follower margin into 5 pF | at least 60 deg | 63.8 deg | ff_hot (63.8 to 65.7) | 3.8 deg | extracted tia_opamp |
+| diffamp_noise | diffamp noise against sqrt(6 4kTR + 9 en^2), 20 to 100 kHz | at most 5 % | 0.11 % | ss_cold (0.06 to 0.11) | 4.89 % | schematic |
 | model_bw_10m | the model's own 10 Mohm bandwidth | at least 20 kHz | 26.1 kHz | ss_cold (26.1 to 44.8) | 6.1 kHz | model |
+| handover_done | vref - 0.2 V less the common mode where the switch carries 90 % of the tail | at least 0 mV | 28 mV | ss_cold (28 to 410) | 28 mV | extracted tia_opamp |
+| feedthrough_window | command feedthrough per 10 mV, 10 Mohm, at vref - 0.2 V, vref and vref + 0.2 V | at most 0.5 pA | 0.205 pA | ff_hot (0.134 to 0.205) | 0.295 pA | extracted |
+| feedthrough_range | the same at 0.3 V, the handover's centre and vdd - 0.3 V | at most 3 pA | 0.591 pA | ff_hot (0.185 to 0.591) | 2.41 pA | extracted |
+| feedthrough_sigma | feedthrough at vref, mismatch sigma (stretch) | reported | 0.86 pA | tt, 10 samples |  | extracted |
+| diffamp_cmrr | difference amplifier op-amp CMRR over vclamp | at least 80 dB | 96.3 dB | ff_hot (96.3 to 105.3) | 16.3 dB | schematic |
+| offset_systematic | output offset with no current, nominal devices | -1 to 1 mV | -0.20 mV | ff_hot (-0.20 to -0.06) | 0.80 mV | extracted |
+| supply_rejection | supply ripple read as input current, 1 Hz to 5 kHz, 10 Mohm | at most 1 pA/mV | 3.85 pA/mV | ss_cold (2.94 to 3.85) | missed by 2.85 pA/mV (pending) | extracted |
 
-The figures come from `bash .ci/run` (which calls `make test`, so the unit
-tests, `make layout` and `signoff run` on signoff/doupatch.toml,
+The figures come from run R5, `bash .ci/run` (which calls `make test`, so the
+unit tests, `make layout` and `signoff run` on signoff/doupatch.toml,
 signoff/range_network.toml and signoff/tia_opamp.toml) on a fresh clone of
-commit cb46b2b with an empty HOME, which exited 0 in 15 min 18 s on 8 cores,
-at the corners tt (3.3 V,
-27 C), ss_cold (3.0 V, 0 C, resistors and capacitors high) and ff_hot (3.6 V,
-70 C, low), with fixed-seed mismatch samples where a row asks for them.
-"Extracted" means that tia_opamp and range_network are simulated from their
-extracted layouts (capacitance only) and bias and diffamp from their
-schematics, with the channel netlist's two wire estimates between the blocks,
-on tia_out and on in. The rows from rf_10m_typ on are the project's own block
-checks. All three configurations print SIGNOFF PASS, and the pending list,
-`signoff/pending`, is empty.
+commit 90638ff with an empty HOME, which exited 0 in 13 min 20 s on 8 cores,
+at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and
+capacitors high) and ff_hot (3.6 V, 70 C, low), with fixed-seed mismatch
+samples where a row asks for them. Later commits change documents and sweep
+results only. "Extracted" means that tia_opamp and range_network are
+simulated from their extracted layouts (capacitance only) and bias and
+diffamp from their schematics, with the channel netlist's two wire estimates
+between the blocks, on tia_out and on in. The rows from rf_10m_typ on are the
+project's own. signoff/doupatch.toml prints SIGNOFF OPEN, with
+supply_rejection as its only failed row, which stands on the pending list,
+and the two analog configurations print SIGNOFF PASS. Only SIGNOFF PASS is
+signed off. The pending list also holds the modes of the specification's later
+work that are not built yet (rscomp, cpcomp, the current clamp and their
+planted faults).
 
 All three planted faults are caught: switch_reference (the current switch's
 gate on vss, in the schematic and the layout script together) fails
@@ -84,6 +98,23 @@ gm_flatness, cf10_tenfold (the 10 Mohm Cf ten times larger in the schematic
 and the layout script together) fails the model's own 10 Mohm bandwidth,
 model_bw_10m, and cf10_plates_swapped (the 10 Mohm Cf placed mirrored, so its
 top plate faces fb10) fails LVS of range_network.
+
+### Seal test
+
+With no cell on `in`, a 10 mV command step reads at most 0.21 pA of false
+current on the 10 Mohm range at holding potentials within 200 mV of vref, and
+at most 0.59 pA anywhere from 0.3 V to vdd - 0.3 V, at every corner
+(feedthrough_window and feedthrough_range). The same bench on the circuit of
+commit fec2712 read 3.7 to 6.4 pA within 200 mV of vref and up to 14.3 pA
+over the range. Three changes made it: the summing stage's cascodes are equal on both
+sides, which cut tia_opamp's offset step across the pairs' handover from
+1.2 to 2.0 mV to 0.06 to 0.18 mV, the handover moved 0.26 V down so that the
+NMOS pair alone serves holding potentials near vref, and the difference
+amplifier's op-amp was reworked from 49 to 59 dB of CMRR to 96 to 105 dB.
+Mismatch leaves a sigma of 0.86 pA per 10 mV at vref (ten samples at tt),
+almost all from the difference amplifier's resistor ratio, so each channel's
+feedthrough is measured with the well open and subtracted (see the
+datasheet).
 
 ## Layout
 
@@ -114,32 +145,37 @@ and the channel's at about 0.11 mm2.
 
 ## CPU time
 
-Each bench's runs in the CI run of commit cb46b2b above (`signoff run
-signoff/doupatch.toml` with eight runs at a time on 8 cores, so each run's
-wall time is stretched by the shared machine). A run's time is taken from its
-folder's first and last files:
+Each bench's runs in R5 (`signoff run signoff/doupatch.toml` with eight runs
+at a time on 8 cores, so each run's wall time is stretched by the shared
+machine). A run's time is taken from its folder's first and last files:
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| noise | 3 | 20 | 49 |
-| ac | 3 | 11 | 23 |
-| loop | 12 | 82 | 372 |
-| gm | 13 | 94 | 1125 |
-| bias | 2 | 51 | 81 |
-| biasloop | 2 | 180 | 353 |
-| supply | 1 | 14 | 14 |
-| cell | 13 | 85 | 1035 |
-| startup | 3 | 142 | 408 |
-| linearity | 3 | 85 | 169 |
-| offset, ratio | 40 | 7 | 139 |
-| tia | 3 | 79 | 224 |
-| model | 3 | 260 | 480 |
-| dloop, rf, dnoise | 9 | 1 | 6 |
+| noise | 3 | 20 | 56 |
+| ac | 3 | 10 | 28 |
+| loop | 12 | 57 | 529 |
+| gm | 13 | 88 | 936 |
+| handover | 3 | 45 | 126 |
+| bias | 2 | 29 | 55 |
+| biasloop | 2 | 120 | 227 |
+| supply | 1 | 27 | 27 |
+| psrr | 3 | 7 | 19 |
+| cell | 13 | 84 | 968 |
+| startup | 3 | 140 | 404 |
+| linearity | 3 | 11 | 29 |
+| feedthrough | 13 | 68 | 256 |
+| offset, ratio | 43 | 8 | 207 |
+| tia | 3 | 67 | 178 |
+| model | 3 | 122 | 342 |
+| dloop, dcmrr, rf, dnoise | 12 | 2 | 10 |
 
-The spec check took 622 s and the faults check 180 s; the two analog
-configurations took under 2 min together. The gmid bench runs in no row and
-is not run by signoff run; `signoff sim signoff/doupatch.toml gmid` takes
-30 s to 55 s a run, two runs a corner.
+The spec check took 573 s and the faults check 124 s; the two analog
+configurations took about 1.5 min together. Every channel deck starts its
+operating point from dynamic gmin stepping, which converges where damped
+source stepping failed and ngspice fell back to a 1 ms transient, so the
+loop and model benches run in under half their earlier time. The gmid bench
+runs in no row and is not run by signoff run; `signoff sim
+signoff/doupatch.toml gmid` takes 30 s to 55 s a run, two runs a corner.
 
 ## Pins
 
@@ -162,9 +198,9 @@ current.
 | Cell | File | Layout | Content |
 |---|---|---|---|
 | bias | ip/bias.spice | not drawn | beta multiplier on res_high_po with 40/10 core devices, start-up that turns off, two 10 uA sinks |
-| tia_opamp | ip/tia_opamp.spice | layout/tia_opamp.tcl | complementary pairs with current switch, folded cascode, class-AB output, Miller MIM |
+| tia_opamp | ip/tia_opamp.spice | layout/tia_opamp.tcl | complementary pairs with current switch, symmetric folded cascode, class-AB output, Miller MIM |
 | range_network | ip/range_network.spice | layout/range_network.tcl | 10 Mohm and 1 Mohm res_xhigh_po with MIM Cf, transmission gates, range driver |
-| diffamp | ip/diffamp.spice | not drawn | two-stage Miller op-amp, six matched 200 kohm res_high_po |
+| diffamp | ip/diffamp.spice | not drawn | two-stage op-amp with a cascoded PMOS pair and cascode compensation, six matched 200 kohm res_high_po |
 | channel | ip/doupatch.spice | | wires the blocks, included by the testbenches |
 
 ## Model
@@ -210,7 +246,7 @@ doc/plots/record.png.
 
 Two commands do all the set-up on a fresh machine:
 
-    make typ     # start-up, both ranges and the model cell at tt, with plots in doc/plots
+    make typ     # layouts, then start-up, both ranges and the model cell at tt, with plots in doc/plots
     make test    # measurement tests, layouts, then signoff run on every configuration in signoff/
 
 Both install what they use (gnuplot, pytest) where it is missing. The project
@@ -225,7 +261,7 @@ means that everything that failed is on the pending list.
 | make layout-plots | draws doc/plots/CELL.png from each layout (installs xvfb, xauth and netpbm where missing) |
 | make crossings | runs sweeps/crossings.toml, each block's shortest bench at the crossing corners, outside CI |
 | make record | the model bench at tt, then the model cell's 2 s record (doc/records/record.txt, doc/plots/record.png) |
-| make sweep | the sweeps too long for CI at every corner (sweeps/sweep.toml), results under doc/sweeps |
+| make sweep | the sweeps too long for CI at every corner (sweeps/sweep.toml), results under doc/sweeps; `SWEEPS=NAME` runs one sweep and `SWEEP_JOBS` sets the runs at a time |
 
 While designing, one bench at one corner is run with
 
