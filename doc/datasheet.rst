@@ -9,8 +9,8 @@ the whole-cell current into a voltage on a reference level,
     vout - vref = iin Rf      (iin flows into the pin ``in``)
 
 with Rf = 10 Mohm or 1 Mohm selected by the ``rng`` pin. It runs from 3.0 V to
-3.6 V over 0 C to 70 C and reaches 3.37 pA rms input noise from 1 Hz to
-5 kHz on the 10 Mohm range at the typical corner (extracted core, run R4
+3.6 V over 0 C to 70 C and reaches 3.35 pA rms input noise from 1 Hz to
+5 kHz on the 10 Mohm range at the typical corner (extracted core, run R5
 below).
 
 A transimpedance amplifier (TIA) holds ``in`` at ``vclamp`` through the
@@ -105,16 +105,16 @@ Electrical characteristics
    * - noise
      - input noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF
      - at most 6 pA
-     - 3.93 pA
-     - ff_hot (2.98 to 3.93)
-     - 2.07 pA
+     - 3.91 pA
+     - ff_hot (2.96 to 3.91)
+     - 2.09 pA
      - extracted
    * - noise_typ
      - input noise at tt (stretch)
      - at most 4 pA
-     - 3.37 pA
+     - 3.35 pA
      - tt
-     - 0.63 pA
+     - 0.65 pA
      - extracted
    * - bw_10m
      - -3 dB bandwidth, 10 Mohm, 4 pF
@@ -126,30 +126,30 @@ Electrical characteristics
    * - bw_1m
      - -3 dB bandwidth, 1 Mohm, 4 pF
      - at least 200 kHz
-     - 263 kHz
-     - ss_cold (263 to 473)
-     - 63 kHz
+     - 260 kHz
+     - ss_cold (260 to 465)
+     - 60 kHz
      - extracted
    * - phase_margin
      - loop phase margin, both ranges, 4 and 10 pF, vclamp 0.3 V to vdd - 0.3 V
      - at least 55 deg
-     - 70.6 deg
-     - ff_hot, 1 Mohm, 10 pF (70.6 to 89.6)
-     - 15.6 deg
+     - 70.5 deg
+     - ff_hot, 1 Mohm, 10 pF (70.5 to 90.0)
+     - 15.5 deg
      - extracted
    * - gm_flatness
      - input-pair gm deviation over common mode
      - at most 20 %
-     - 4.45 %
-     - tt (4.17 to 4.45)
-     - 15.5 %
+     - 5.08 %
+     - ss_cold (4.18 to 5.08)
+     - 14.9 %
      - extracted tia_opamp
    * - gm_flatness_mismatch
      - the same, ten mismatch samples at tt
      - at most 20 %
-     - 4.95 %
-     - tt sample 2 (4.08 to 4.95)
-     - 15.0 %
+     - 5.70 %
+     - tt sample 5 (3.96 to 5.70)
+     - 14.3 %
      - extracted tia_opamp
    * - input_bias
      - input bias at 70 C with switch leakage, both ranges
@@ -162,7 +162,7 @@ Electrical characteristics
      - input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref
      - at most 5 pA
      - 0.194 pA
-     - ff_hot (0.194 to 0.194)
+     - ss_cold (0.194 to 0.194)
      - 4.81 pA
      - extracted
    * - supply_current
@@ -175,56 +175,56 @@ Electrical characteristics
    * - cell_cm_typ
      - model-cell Cm, 10 Mohm, with and without leak, ten samples
      - 20.9 to 23.1 pF
-     - 22.18 pF
-     - tt sample 2 (21.96 to 22.18)
-     - 0.92 pF
+     - 21.91 pF
+     - tt sample 6 (21.91 to 22.06)
+     - 1.01 pF
      - extracted
    * - cell_cm
      - model-cell Cm at every corner
      - 15.4 to 28.6 pF
      - 25.34 pF
-     - ss_cold (18.70 to 25.34)
+     - ss_cold (18.71 to 25.34)
      - 3.26 pF
      - extracted
    * - startup
      - settling after a 1 us and a 1 ms supply ramp
      - at most 500 us
-     - 109 us
-     - ss_cold (52 to 109)
-     - 391 us
+     - 108 us
+     - ss_cold (53 to 108)
+     - 392 us
      - extracted
    * - diffamp_margin
      - difference amplifier phase margin
      - at least 55 deg
-     - 62.6 deg
-     - ff_hot (62.6 to 73.0)
-     - 7.6 deg
+     - 67.0 deg
+     - ff_hot (67.0 to 73.2)
+     - 12.0 deg
      - schematic
    * - model_bw
      - model 10 Mohm bandwidth against the transistors, three commands
      - at most 10 %
-     - 1.29 %
-     - ss_cold (0.79 to 1.29)
-     - 8.7 %
+     - 1.44 %
+     - ss_cold (0.67 to 1.44)
+     - 8.56 %
      - model against extracted
    * - nonlinearity
      - nonlinearity over +-100 nA, 10 Mohm (stretch)
      - at most 0.1 %
-     - 0.022 %
-     - ss_cold (0.012 to 0.022)
-     - 0.078 %
+     - 0.023 %
+     - ss_cold (0.013 to 0.023)
+     - 0.077 %
      - extracted
    * - offset_sigma
      - untrimmed output offset, mismatch sigma (stretch)
      - reported
-     - 2.98 mV
+     - 2.80 mV
      - tt, 20 samples
      -
      - extracted
    * - range_ratio_sigma
      - range ratio, relative mismatch sigma (stretch)
      - reported
-     - 0.31 %
+     - 0.39 %
      - tt, 20 samples
      -
      - extracted
@@ -252,30 +252,30 @@ Electrical characteristics
    * - tia_gbw
      - tia_opamp GBW, lowest over common mode
      - at least 15 MHz
-     - 20.6 MHz
-     - ff_hot (20.6 to 21.4)
-     - 5.6 MHz
+     - 20.8 MHz
+     - ff_hot (20.8 to 21.4)
+     - 5.8 MHz
      - extracted tia_opamp
    * - tia_gbw_hot
      - tia_opamp GBW at ff_hot
      - at least 20 MHz
-     - 20.6 MHz
+     - 20.8 MHz
      - ff_hot
-     - 0.59 MHz
+     - 0.82 MHz
      - extracted tia_opamp
    * - tia_follower_margin
      - tia_opamp follower margin into 5 pF
      - at least 60 deg
-     - 62.9 deg
-     - ff_hot (62.9 to 67.6)
-     - 2.9 deg
+     - 63.8 deg
+     - ff_hot (63.8 to 65.7)
+     - 3.8 deg
      - extracted tia_opamp
    * - diffamp_noise
      - diffamp noise against sqrt(6 4kTR + 9 en^2), 20 to 100 kHz
      - at most 5 %
-     - 0.13 %
-     - ss_cold (0.02 to 0.13)
-     - 4.87 %
+     - 0.11 %
+     - ss_cold (0.06 to 0.11)
+     - 4.89 %
      - schematic
    * - model_bw_10m
      - the model's own 10 Mohm bandwidth
@@ -284,6 +284,55 @@ Electrical characteristics
      - ss_cold (26.1 to 44.8)
      - 6.1 kHz
      - model
+   * - handover_done
+     - vref - 0.2 V less the common mode where the switch carries 90 % of the tail
+     - at least 0 mV
+     - 28 mV
+     - ss_cold (28 to 410)
+     - 28 mV
+     - extracted tia_opamp
+   * - feedthrough_window
+     - command feedthrough per 10 mV, 10 Mohm, at vref - 0.2 V, vref and vref + 0.2 V
+     - at most 0.5 pA
+     - 0.205 pA
+     - ff_hot (0.134 to 0.205)
+     - 0.295 pA
+     - extracted
+   * - feedthrough_range
+     - the same at 0.3 V, the handover's centre and vdd - 0.3 V
+     - at most 3 pA
+     - 0.591 pA
+     - ff_hot (0.185 to 0.591)
+     - 2.41 pA
+     - extracted
+   * - feedthrough_sigma
+     - feedthrough at vref, mismatch sigma (stretch)
+     - reported
+     - 0.86 pA
+     - tt, 10 samples
+     -
+     - extracted
+   * - diffamp_cmrr
+     - difference amplifier op-amp CMRR over vclamp
+     - at least 80 dB
+     - 96.3 dB
+     - ff_hot (96.3 to 105.3)
+     - 16.3 dB
+     - schematic
+   * - offset_systematic
+     - output offset with no current, nominal devices
+     - -1 to 1 mV
+     - -0.20 mV
+     - ff_hot (-0.20 to -0.06)
+     - 0.80 mV
+     - extracted
+   * - supply_rejection
+     - supply ripple read as input current, 1 Hz to 5 kHz, 10 Mohm
+     - at most 1 pA/mV
+     - 3.85 pA/mV
+     - ss_cold (2.94 to 3.85)
+     - missed by 2.85 pA/mV (pending)
+     - extracted
 
 The Source column says what was simulated. "Extracted" means that tia_opamp
 and range_network are simulated from their extracted layouts (capacitance
@@ -293,16 +342,17 @@ junction areas and estimated wire loads. "Model" means model/doupatch.va with
 parameters from block runs at the same corner. Margin is the distance of the
 worst figure from its limit.
 
-Every figure in the table comes from one run, R4: ``bash .ci/run`` on a
-fresh clone of commit cb46b2b with an empty HOME, which ran the tests, ``make
+Every figure in the table comes from one run, R5: ``bash .ci/run`` on a
+fresh clone of commit 90638ff with an empty HOME, which ran the tests, ``make
 layout`` and ``signoff run`` on the three configurations and exited 0 in
-15 min 18 s on 8 cores.
-Its verdicts were SIGNOFF PASS for signoff/doupatch.toml, with both planted
-circuit faults caught, and SIGNOFF PASS for signoff/range_network.toml and
-signoff/tia_opamp.toml, with zero DRC errors, an LVS match and the layout
-fault caught. Rows from noise to range_ratio_sigma are the specification's,
-the rest are the project's own block checks. Limits written "reported" have
-no bound.
+13 min 20 s on 8 cores. Later commits change documents and sweep results
+only. Its verdicts were SIGNOFF OPEN for signoff/doupatch.toml, whose only
+failed row, supply_rejection, stands on the pending list (see Misses), with
+both planted circuit faults caught, and SIGNOFF PASS for
+signoff/range_network.toml and signoff/tia_opamp.toml, with zero DRC errors,
+an LVS match and the layout fault caught. Rows from noise to
+range_ratio_sigma are the specification's, the rest are the project's own.
+Limits written "reported" have no bound.
 
 Figures beyond the rows
 -----------------------
@@ -415,11 +465,98 @@ straight line by 1 mV, which adds the output's own clipping, is in
 doc/sweeps/sweep_current; its smallest value is -510 nA at vref at ss_cold on
 the 1 Mohm range.
 
-Clamp error and command feedthrough
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Seal test and command feedthrough
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clamp error ``in - vclamp`` (vclamp at the pin) with no cell moves with
-the command as the input pairs hand over:
+A seal test steps the command by a few millivolts with the electrode sealed
+on a cell or in the open well and reads the seal resistance from the current
+step. Any change of ``out`` with the command that is not a current at ``in``
+reads as false current, the command feedthrough. It is given here as the
+apparent current of a 10 mV step on the 10 Mohm range with no cell, that is
+10 mV times the slope of ``out`` against the vclamp source at 1 mHz over the
+nominal Rf. A positive figure moves ``out`` up on a positive step, the
+opposite of a seal's current, so a seal reads that much low. A 10 Gohm seal
+carries 1 pA per 10 mV and a 1 Gohm seal 10 pA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vclamp
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.3 V
+     - 0.159 pA
+     - 0.133 pA
+     - 0.228 pA
+   * - handover centre
+     - -0.261 pA (1.184 V)
+     - -0.185 pA (1.200 V)
+     - -0.591 pA (1.185 V)
+   * - vref - 0.2 V
+     - 0.150 pA
+     - 0.023 pA
+     - 0.204 pA
+   * - vref
+     - 0.157 pA
+     - 0.132 pA
+     - 0.205 pA
+   * - vref + 0.2 V
+     - 0.157 pA
+     - 0.134 pA
+     - 0.203 pA
+   * - vdd - 0.3 V
+     - 0.144 pA
+     - 0.132 pA
+     - 0.023 pA
+
+These are the feedthrough bench's points in R5, on the extracted core. The
+bench finds the handover's centre at each corner as the peak of the TIA's own
+offset slope. Within 200 mV of vref the feedthrough is at most 0.21 pA, so a
+1 Gohm seal reads within 2.1 % and a 10 Gohm seal within 21 % of its value on
+a typical channel. Three changes brought it down from 3.7 to 6.4 pA there and
+up to 14.3 pA over the range (the same bench on the circuit of commit
+fec2712):
+
+* tia_opamp's summing stage has equal cascodes on both sides. With the right
+  ones half the size of the left ones, the folding nodes sat at different
+  voltages and the TIA's offset stepped by 1.2 to 2.0 mV across the pairs'
+  handover; it now steps by 0.06 to 0.18 mV.
+* The current switch's reference moved down by 0.26 V, so the switch carries
+  90 % of the tail at 1.23 V at tt, 1.27 V at ss_cold and 1.19 V at ff_hot,
+  below vref - 0.2 V at every corner, and holding potentials near the bath
+  see the NMOS pair alone.
+* The difference amplifier's op-amp has a cascoded input pair and a load
+  mirror at the second stage's current density. Its CMRR over the command
+  range is 96 to 105 dB (diffamp_cmrr), against 49 to 59 dB before.
+
+Mismatch adds a random feedthrough that is larger than the systematic one.
+Over ten samples at tt its sigma at vref is 0.86 pA per 10 mV
+(feedthrough_sigma, R5). The TIA's share, read from the offset slope at the
+same point, stays under 0.04 pA in every sample, so the sigma comes from the
+difference amplifier: its six 200 kohm res_high_po (1.41 um by 867 um) differ
+by about 0.1 % each, which leaves a common-mode gain of that order. Inside
+the handover, near 1.2 V, the two pairs' random offsets differ as well, which
+the kit's pair mismatch puts at about 0.4 mV sigma over the handover's width;
+the samples do not cover that point. Halving the sigma needs four times the
+resistor area, about 29,000 um2 of resistor body against 7,300 um2 today, and
+a third of it nine times, about 66,000 um2, more than half the channel's
+estimated area. The instrument should therefore measure each channel's
+feedthrough with the well open, with nothing but the electrode's own
+capacitance on ``in``, and subtract it from every seal and membrane reading
+of that channel.
+
+The clamp error ``in - vclamp`` with no cell and the feedthrough on both
+ranges against vclamp in 100 mV steps are recorded by ``make sweep`` in
+doc/sweeps/sweep_clamp:
+
+SWEEP_CLAMP_TABLE
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+Ripple on vdd reads as input current, because it reaches ``in`` and flows
+through Rf. On the 10 Mohm range with vclamp at vref (psrr bench, R5):
 
 .. list-table::
    :header-rows: 1
@@ -428,30 +565,23 @@ the command as the input pairs hand over:
      - tt
      - ss_cold
      - ff_hot
-   * - clamp error, vclamp 0.3 V to vdd - 0.3 V
-     - +0.94 to -1.18 mV
-     - +0.43 to -1.12 mV
-     - +1.28 to -1.43 mV
-   * - feedthrough per 10 mV step, 10 Mohm
-     - 0.82 to 6.91 pA
-     - -0.26 to 5.49 pA
-     - 1.34 to 14.3 pA
-   * - feedthrough per 10 mV step, 1 Mohm
-     - 8.4 to 69.3 pA
-     - -2.4 to 55.1 pA
-     - 13.6 to 143 pA
+   * - at 1 kHz
+     - 0.67 pA/mV
+     - 0.78 pA/mV
+     - 0.59 pA/mV
+   * - worst from 1 Hz to 5 kHz (at 5 kHz)
+     - 3.31 pA/mV
+     - 3.85 pA/mV
+     - 2.94 pA/mV
 
-The feedthrough is the change of ``out`` for a 10 mV command step, divided by
-the nominal Rf, read as the slope of ``out`` against vclamp at 1 mHz with no
-cell. It shows as false current on every command step: a 10 mV step near
-vclamp = 1.4 V reads 5 to 7 pA on the 10 Mohm range at tt and ss_cold, two
-thirds of the 10 pA that the 1 Gohm membrane draws, and the worst point is
-14.3 pA at vclamp = 0.3 V at ff_hot. Part of it is the clamp error's slope and
-the rest comes from the output offset's own change with the command (8.4 mV
-from 0.3 V to 2.7 V at ff_hot), which was attributed to the difference
-amplifier without probing it. A membrane resistance fitted from small steps
-should be corrected with these figures, or the steps placed away from the
-handover near 1.4 V.
+The project's row asks for at most 1 pA/mV up to 5 kHz and is missed (see
+Misses). The ripple enters through tia_opamp: its folding nodes a1 and a2
+follow vdd, because the PMOS cascodes' bias is taken from a diode to vdd, and
+they couple into ``in`` through the gate-drain capacitance of the NMOS input
+pair, which serves every holding potential near vref. The current rises with
+frequency. The difference amplifier's own share is about 0.001 pA/mV. A
+supply with less than 0.3 mV of ripple in the band keeps this term under
+1 pA on the 10 Mohm range.
 
 vclamp pin current
 ~~~~~~~~~~~~~~~~~~
@@ -525,11 +655,11 @@ estimates.
    * - 10 Mohm bandwidth
      - 24.4 kHz (26.1 without)
      - 49.8 kHz (44.8 without)
-     - model, R4
+     - model, R5
    * - 1 Mohm bandwidth
      - 241 kHz (259 without)
      - 561 kHz (496 without)
-     - model, R4
+     - model, R5
    * - 10 Mohm bandwidth, drawn Cf
      - 24.8 kHz
      -
@@ -544,8 +674,8 @@ reads Cm in proportion to Rf through the nominal Rf it assumes, so an
 untrimmed channel reads the 22 pF cell about 7 % high at 0 C and 10 % low at
 70 C on top of the resistor corner. The 4kT/Rf noise of the 10 Mohm range
 rises as Rf falls: at ff_hot, Rf's own share goes from 3.34 pA to 3.52 pA, and
-the channel's noise from 3.93 pA to an estimated 4.08 pA, below the 6 pA
-limit (an estimate from the R4 figure and the kit's law).
+the channel's noise from 3.91 pA to an estimated 4.06 pA, below the 6 pA
+limit (an estimate from the R5 figure and the kit's law).
 
 Model
 -----
@@ -589,21 +719,21 @@ current at 70 C and 27 C. a0 is fixed at 1e5.
      - 0.594
      - 0.470
    * - gbw (MHz)
-     - 21.40
-     - 21.08
-     - 20.59
+     - 21.44
+     - 21.09
+     - 20.82
    * - cin (pF)
-     - 1.489
-     - 1.561
-     - 1.472
+     - 1.433
+     - 1.423
+     - 1.516
    * - nwhite (fA^2/Hz)
-     - 2119
-     - 1664
-     - 2869
+     - 2104
+     - 1657
+     - 2849
    * - nflicker (fA^2, at 1 Hz)
-     - 1.12e5
-     - 0.76e5
-     - 1.73e5
+     - 1.18e5
+     - 0.83e5
+     - 1.81e5
    * - ileak at 70 C (pA)
      - 0.308
      - 0.258
@@ -618,34 +748,34 @@ current at 70 C and 27 C. a0 is fixed at 1e5.
      - -2320
    * - 10 Mohm bandwidth, model (kHz)
      - 33.61
-     - 26.06
-     - 44.76
+     - 26.05
+     - 44.75
    * - 10 Mohm bandwidth, transistors at vref (kHz)
      - 33.79
      - 26.32
-     - 44.57
+     - 44.58
    * - bw_err_pct, three commands (%)
-     - 0.97
-     - 1.29
-     - 0.79
+     - 1.03
+     - 1.44
+     - 0.67
    * - 1 Mohm bandwidth, model (kHz)
-     - 347.7
-     - 258.5
-     - 496.3
+     - 347.1
+     - 257.8
+     - 496.0
    * - 1 Mohm error, three commands (%)
-     - 2.6
-     - 3.4
-     - 6.5
+     - 2.0
+     - 3.8
+     - 8.0
    * - 10 Mohm bandwidth, model with Rf's coefficient (kHz)
      - 33.78
-     - 24.40
+     - 24.39
      - 49.82
    * - 1 Mohm bandwidth, model with Rf's coefficient (kHz)
-     - 349.6
-     - 240.7
-     - 561.2
+     - 349.0
+     - 240.0
+     - 560.9
 
-Parameters and bandwidths come from the model bench in R4.
+Parameters and bandwidths come from the model bench in R5.
 
 The model's 10 Mohm bandwidth agrees with the transistor channel within
 1.3 % at every corner, against the 10 % limit of the model row. The
@@ -697,32 +827,50 @@ adds the four cells and no space for wiring between them.
 Misses and open items
 ---------------------
 
-No row of the specification is missed in R4, and the pending list is empty.
+No row of the specification is missed in R5. One row of the project's own is
+missed and stands on the pending list, with the parts not built yet:
+
+* supply_rejection: supply ripple reads as 2.9 to 3.8 pA per mV at 5 kHz on
+  the 10 Mohm range against 1 pA/mV (see Supply rejection). Two attempts are
+  recorded: the difference amplifier's rework, which removed its own share
+  and left the row where it was, and an ideal vss-referenced cascode bias in
+  tia_opamp, a diagnostic that reaches 0.66 pA/mV at 5 kHz at tt and shows
+  the path. A low-pass on that bias would need about 45 pF with 10 Mohm. The
+  fix, a cascode on the NMOS pair's drains biased from its tail, changes the
+  input stage and is left for a later revision.
+* The modes of the specification's later work, series-resistance
+  correction, electrode capacitance compensation and current clamp, are not
+  built, and neither are their planted faults.
+
 The items below are not misses of a row, but limits of what was built, run
 or modelled.
 
-* Two of the project's own rows have thin margins at ff_hot on the extracted
-  tia_opamp: its GBW is 20.59 MHz against 20 MHz (tia_gbw_hot), and its
-  follower margin into 5 pF is 62.9 deg against 60 deg. The channel's own
-  loop keeps 70.6 deg at the same corner.
+* tia_opamp's own rows keep thin margins at ff_hot: GBW 20.82 MHz against
+  20 MHz (tia_gbw_hot) and a follower margin into 5 pF of 63.8 deg against
+  60 deg at vcm = vdd - 0.3 V, up from 20.59 MHz and 62.9 deg. On the
+  schematic at ff_hot a 25 % larger idle current in the output stage
+  bought 1.0 deg for 24 uA of supply current, and a 10 % smaller Miller
+  capacitance 2.5 MHz of GBW for 4 deg of margin, so neither went in. The
+  channel's own loop keeps 70.5 deg at the same corner.
+* The handover completes 28 mV below vref - 0.2 V at ss_cold
+  (handover_done), the corner that sets the switch reference.
 * bias and diffamp are not drawn, as the specification asks only for
   tia_opamp and range_network, so their area and the channel's are
   estimates, and the channel benches simulate them from their schematics.
-* The clamp error moves with the command as the input pairs hand over
-  (see Figures beyond the rows). It is reported and has not been reduced.
 * The model leaves out the difference amplifier's bandwidth, the output
   swing, the supply current and the vclamp pin's current. Its noise
   densities do not follow Rf's coefficient when tc = 1, and its white plus
   1/f fit departs from the channel's spectrum by up to 17 % at single
   frequencies (7 % rms over the band). a0 is fixed at 1e5, not taken from a
   block run.
-* The long record synthesises 1/f noise from 0.3 Hz up, so noise below
-  about 0.3 Hz is missing from it.
+* The long record (make record) ran on commit 855df81, before this
+  revision's circuit changes, and was not rerun. It synthesises 1/f noise
+  from 0.3 Hz up, so noise below about 0.3 Hz is missing from it.
 * The kit's models carry no gate leakage, so the input bias figures hold
   junction and channel leakage alone.
-* signoff notes that some operating points of the loop, linearity and
-  biasloop benches came from ngspice's transient fallback, which the
-  benches set to 1 ms from power-on, past the longest start-up of 109 us.
+* signoff notes that the biasloop bench's operating points came from
+  ngspice's transient fallback. That bench uses it on purpose, 1 ms from
+  power-on at gmin 1e-15, past the longest start-up of 108 us.
 
 Curves
 ------
@@ -734,6 +882,8 @@ Curves
 .. image:: plots/cell.png
 
 .. image:: plots/gm.png
+
+.. image:: plots/feedthrough.png
 
 .. image:: plots/record.png
 

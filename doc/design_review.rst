@@ -23,6 +23,15 @@ simulated from their extracted layouts and bias and diffamp from their
 schematics. ``bash .ci/run`` on a fresh clone of commit 7fa1bd9 gave the same
 figures for every row of R2.
 
+The third reading's statuses come from R5, ``bash .ci/run`` on a fresh clone
+of commit 90638ff with an empty HOME, which exited 0 in 13 min 20 s on 8
+cores with SIGNOFF OPEN for signoff/doupatch.toml (its one failed row,
+supply_rejection, stands on the pending list) and SIGNOFF PASS for the two
+analog configurations. R5 runs a later circuit than R2 and R4: tia_opamp's
+summing stage and switch reference and the difference amplifier's op-amp
+changed. The statuses of the first two readings keep the figures of the runs
+they name; the README and the datasheet give every row's figure in R5.
+
 First reading
 -------------
 
@@ -235,7 +244,7 @@ with them.
        own offset step is cut (DR24), and the difference amplifier's op-amp
        reaches 80 dB of CMRR. The mismatch share is reported, and the user
        subtracts each channel's feedthrough measured with the well open.
-     - FIGURES_DR20
+     - Met in R5 (extracted). feedthrough_window reads 0.157, 0.134 and 0.205 pA at tt, ss_cold and ff_hot, and feedthrough_range 0.261, 0.185 and 0.591 pA. The same bench on the circuit of commit fec2712 read 6.38, 3.67 and 4.77 pA in the window and 6.93, 5.49 and 14.3 pA over the range (``signoff sim signoff/doupatch.toml feedthrough`` at each corner, run once). The current switch now carries 90 % of the tail at 1.231 V at tt, 1.272 V at ss_cold and 1.190 V at ff_hot (handover_done, 219, 28 and 410 mV below vref - 0.2 V), against 1.498, 1.528 and 1.478 V before (the handover bench on the circuit of fec2712, run once). diffamp_cmrr reads 96.3 dB at worst (ff_hot), against 49 to 59 dB before. Over ten samples at tt the feedthrough at vref has a sigma of 0.86 pA (feedthrough_sigma); the TIA's share, printed as the offset slope of each point, stays under 0.04 pA in every sample, so the difference amplifier's resistor ratio sets it. The datasheet tells the user to subtract each channel's open-well feedthrough.
    * - DR21
      - The series-resistance correction feeds back the current that charges
        the electrode through Rf, and needs a lag longer than the uncorrected
@@ -262,19 +271,19 @@ with them.
        by moving the handover.
      - blocks feedthrough_range
      - The summing stage's cascodes are equal on both sides.
-     - FIGURES_DR24
+     - Met. A follower of tia_opamp alone (schematic, dc sweep of the common mode in 10 mV steps, outside CI) stepped its offset by 1.8, 1.2 and 2.0 mV across the handover at tt, ss_cold and ff_hot with the unequal cascodes, and by 0.11, 0.06 and 0.18 mV with equal ones. At the handover's centre found by the feedthrough bench (1.18 to 1.20 V) the feedthrough reads -0.26, -0.18 and -0.59 pA in R5. gm_flatness reads 5.08 % at worst (ss_cold), against 4.45 % before, and the loop's lowest margin 70.5 deg against 70.6 deg. tia_gbw_hot rose from 20.59 to 20.82 MHz and tia_follower_margin from 62.9 to 63.8 deg at ff_hot; more margin was tried and costs supply current (see the datasheet's misses).
    * - DR25
      - The output sits at -7.3 mV at tt and -11.5 mV at ff_hot with no
        current, -0.73 nA of false holding current on 10 Mohm.
      - degrades the holding-current reading
      - The difference amplifier's second stage is sized against its load
        mirror's current density.
-     - FIGURES_DR25
+     - Met in R5. offset_systematic reads -0.10, -0.06 and -0.20 mV at tt, ss_cold and ff_hot, against -7.3, -6.7 and -11.5 mV before. The twenty offset samples at tt have a mean of -1.27 mV and a sigma of 2.80 mV (offset_sigma). The difference amplifier alone (dcmrr bench, vtia at vclamp) sits -0.015, -0.001 and -0.035 mV from vref.
    * - DR26
      - Supply ripple reads as 6 to 8 pA per mV at 10 kHz on 10 Mohm.
      - degrades noise in a multi-channel chip
      - The difference amplifier's op-amp is reworked for supply rejection.
-     - FIGURES_DR26
+     - Missed; supply_rejection stands on the pending list. R5 reads 3.31, 3.85 and 2.94 pA/mV at tt, ss_cold and ff_hot, worst at 5 kHz, and 0.67, 0.78 and 0.59 pA/mV at 1 kHz. The ripple does not come through the difference amplifier: with its op-amp reworked its own share fell from 0.04 to 0.001 pA/mV and the row did not move. It comes through tia_opamp, whose folding nodes a1 and a2 follow vdd through the cascode bias vcp and reach ``in`` through the NMOS pair's gate-drain capacitance. An ideal vss-referenced vcp (a diagnostic, not a design) gives 0.66 pA/mV at 5 kHz at tt. An RC low-pass on vcp would need about 45 pF with 10 Mohm. A cascode on the NMOS pair's drains is the fix, left for a later revision.
    * - DR27
      - After an overload the simulation can sit on a false kilovolt state of
        the resistor chain that looks like a latch.
@@ -311,20 +320,20 @@ shown once on a broken copy, which now prints an error and no figure.
        output follows within 5 mV, the tail nodes, the bias line and the
        supply current, and every figure is printed only when it passes and
        the follower is stable with gain.
-     - FIGURES_BF1
+     - Mended. A copy with tia_opamp's Miller capacitors removed from the schematic and the layout script together (LVS matched) read 95.78 MHz and 276.75 deg with the old bench and passed all three rows; the new bench printed ``error: follower unstable or without gain`` at each common mode (margins -77.4, -83.2 and -83.2 deg) and no figure (``signoff sim signoff/doupatch.toml tia --corner tt``, run once). The healthy amplifier prints the same figures as before at every corner.
    * - BF2
      - The loop bench checked only that the loop gain at 100 Hz exceeded 10.
      - blocks phase_margin
      - Before each margin an operating point checks that ``in`` holds within
        5 mV of the vclamp pin and that fb10, fb1 and the middle node of each
        chain (r10_20, r1_2) lie within the supply.
-     - FIGURES_BF2
+     - Mended. A copy of the loop deck with r10_20 started at 1 kV and without the stepping options landed at vclamp 0.3 V with ``in`` at -10.4 kV, r10_20 at -5.2 kV and r1_2 at -10.9 kV, and the bench printed ``error: loop not holding at vclamp 0.3`` for that point (``signoff sim ... loop --corner tt --at rng=0 --at cin=4p``, run once). The old bench also printed an error in that state, because ``in`` itself was off; no state was found with ``in`` sane and only the chain at kilovolts, so the new check is shown on a state the old one caught too.
    * - BF3
      - The offset bench could read the offset from the 1 ms transient
        fallback, which leaves about 1.5 mV at ``out``.
      - degrades offset_sigma and the offset row
-     - FIX_BF3
-     - FIGURES_BF3
+     - Only a converged operating point is read. It is solved twice from a reset circuit, and a difference of more than 10 uV between the two prints an error, because a transient fallback gives two different results.
+     - Mended. A copy that forces the transient fallback printed ``error: no converged operating point, out - vref -931.141 mV, in - vclamp 79.404 mV, 1.55689E+06 uV apart between two solutions`` and no figure; the old bench on a similar copy printed out_mv = -5.0231 (``signoff sim ... offset --corner tt --samples 0``, run once). The twenty samples converge without a fallback.
    * - BF4
      - After the switch reference moved, the loop bench's transient fallback
        ended on a false state of the 10 Mohm chain (``in`` at 254 kV) at
@@ -336,4 +345,4 @@ shown once on a broken copy, which now prints an error and no figure.
        network's layout, and every channel and loop deck starts each of them
        at the hold potential (benches/chain.spice,
        benches/chain_channel.spice).
-     - FIGURES_BF4
+     - Mended. Dynamic gmin stepping now comes first in every channel deck; it converges at vclamp 0.3 V in about 4 s, where source stepping failed and the fallback took 35 to 90 s. In R5 every loop point and every model bench command reads a live figure at every corner, and the spec check took 573 s against 1443 s on the tree before the change.

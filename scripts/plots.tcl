@@ -40,8 +40,24 @@ foreach corner {tt ss_cold ff_hot} {
     close $file
 }
 
+# command feedthrough against vclamp, 10 Mohm range, from the clamp sweep
+foreach corner {tt ss_cold ff_hot} {
+    set file [open [need doc/sweeps/sweep_clamp/${corner}_rng_0.log]]
+    set points [regexp -all -inline -line {^vclamp (\S+) err_mv (\S+) ft_pa (\S+) } [read $file]]
+    close $file
+    if {[llength $points] < 4*20} {
+        puts stderr "doc/sweeps/sweep_clamp/${corner}_rng_0.log holds too few feedthrough points"
+        exit 1
+    }
+    set file [open build/plots/feedthrough_$corner.txt w]
+    foreach {line vclamp error feedthrough} $points {
+        puts $file "$vclamp $error $feedthrough"
+    }
+    close $file
+}
+
 set script [string map [list @DIR@ $plotdir @STARTUP@ $startup @SLOW@ $slow \
-    @AC10@ $ac10 @AC1@ $ac1 @NOLEAK@ $noleak @LEAK@ $leak @SPECTRUM@ $spectrum @GM@ build/plots/gm] {
+    @AC10@ $ac10 @AC1@ $ac1 @NOLEAK@ $noleak @LEAK@ $leak @SPECTRUM@ $spectrum @GM@ build/plots/gm @FT@ build/plots/feedthrough] {
 set terminal pngcairo size 640,400 font ",10" noenhanced
 set grid
 set key top right
@@ -80,6 +96,14 @@ set ylabel "gm / gm at mid supply"
 plot "@GM@_tt.txt" using 1:2 with lines title "tt, 3.3 V", \
      "@GM@_ss_cold.txt" using 1:2 with lines title "ss_cold, 3.0 V", \
      "@GM@_ff_hot.txt" using 1:2 with lines title "ff_hot, 3.6 V"
+
+set output "@DIR@/feedthrough.png"
+set title "command feedthrough per 10 mV step, 10 Mohm range, no cell, extracted, make sweep"
+set xlabel "vclamp (V)"
+set ylabel "apparent current (pA)"
+plot "@FT@_tt.txt" using 1:3 with linespoints title "tt, 3.3 V", \
+     "@FT@_ss_cold.txt" using 1:3 with linespoints title "ss_cold, 3.0 V", \
+     "@FT@_ff_hot.txt" using 1:3 with linespoints title "ff_hot, 3.6 V"
 
 set output "@DIR@/cell.png"
 set title "model cell, 10 mV step on the 10 Mohm range at tt, extracted core"
