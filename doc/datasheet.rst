@@ -831,13 +831,18 @@ No row of the specification is missed in R5. One row of the project's own is
 missed and stands on the pending list, with the parts not built yet:
 
 * supply_rejection: supply ripple reads as 2.9 to 3.8 pA per mV at 5 kHz on
-  the 10 Mohm range against 1 pA/mV (see Supply rejection). Two attempts are
-  recorded: the difference amplifier's rework, which removed its own share
-  and left the row where it was, and an ideal vss-referenced cascode bias in
-  tia_opamp, a diagnostic that reaches 0.66 pA/mV at 5 kHz at tt and shows
-  the path. A low-pass on that bias would need about 45 pF with 10 Mohm. The
-  fix, a cascode on the NMOS pair's drains biased from its tail, changes the
-  input stage and is left for a later revision.
+  the 10 Mohm range against 1 pA/mV (see Supply rejection). Four attempts
+  are recorded, each run once at the corners named, outside CI. The
+  difference amplifier's rework removed its own share and left the row where
+  it was. An ideal vss-referenced cascode bias in tia_opamp, a diagnostic,
+  reaches 0.66 pA/mV at 5 kHz at tt, and a real low-pass on that bias would
+  need about 45 pF with 10 Mohm. The NMOS pair at half its width reads
+  1.54 pA/mV on the schematic at tt against 2.42 pA/mV, and raises the
+  typical noise from 3.34 to 3.48 pA. Cascodes on the NMOS pair's drains,
+  with an ideal bias 0.95 V above its tail, read 0.57, 0.78 and 0.54 pA/mV
+  on the schematic at tt, ss_cold and ff_hot. That cascoded pair, with a
+  transistor bias and its layout in the pair's isolated p-well, is the fix,
+  a change of the input stage left for a later revision.
 * The modes of the specification's later work, series-resistance
   correction, electrode capacitance compensation and current clamp, are not
   built, and neither are their planted faults.

@@ -283,7 +283,7 @@ with them.
      - Supply ripple reads as 6 to 8 pA per mV at 10 kHz on 10 Mohm.
      - degrades noise in a multi-channel chip
      - The difference amplifier's op-amp is reworked for supply rejection.
-     - Missed; supply_rejection stands on the pending list. R5 reads 3.31, 3.85 and 2.94 pA/mV at tt, ss_cold and ff_hot, worst at 5 kHz, and 0.67, 0.78 and 0.59 pA/mV at 1 kHz. The ripple does not come through the difference amplifier: with its op-amp reworked its own share fell from 0.04 to 0.001 pA/mV and the row did not move. It comes through tia_opamp, whose folding nodes a1 and a2 follow vdd through the cascode bias vcp and reach ``in`` through the NMOS pair's gate-drain capacitance. An ideal vss-referenced vcp (a diagnostic, not a design) gives 0.66 pA/mV at 5 kHz at tt. An RC low-pass on vcp would need about 45 pF with 10 Mohm. A cascode on the NMOS pair's drains is the fix, left for a later revision.
+     - Missed; supply_rejection stands on the pending list. R5 reads 3.31, 3.85 and 2.94 pA/mV at tt, ss_cold and ff_hot, worst at 5 kHz, and 0.67, 0.78 and 0.59 pA/mV at 1 kHz. The ripple does not come through the difference amplifier: with its op-amp reworked its own share fell from 0.04 to 0.001 pA/mV and the row did not move. It comes through tia_opamp, whose folding nodes a1 and a2 follow vdd through the cascode bias vcp and reach ``in`` through the NMOS pair's gate-drain capacitance. An ideal vss-referenced vcp (a diagnostic, not a design) gives 0.66 pA/mV at 5 kHz at tt. An RC low-pass on vcp would need about 45 pF with 10 Mohm. The NMOS pair at half its width reads 1.54 pA/mV on the schematic at tt (2.42 pA/mV at full width) and raises noise_typ to 3.48 pA. Cascodes on the NMOS pair's drains with an ideal bias 0.95 V above ntail read 0.57, 0.78 and 0.54 pA/mV on the schematic at tt, ss_cold and ff_hot (``signoff sim ... psrr --schematic`` on copies, run once each). That cascoded pair, with a transistor bias and its layout, is the fix, left for a later revision.
    * - DR27
      - After an overload the simulation can sit on a false kilovolt state of
        the resistor chain that looks like a latch.
