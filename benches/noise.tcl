@@ -37,6 +37,10 @@ set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_
 vsup vsup 0 {vdd}
 vcls vcls 0 @VCLAMP@
 
+* range network started at the command, as the board starts it at vref
+.nodeset v(in)=@VCLAMP@ v(xdut.tia_out)=@VCLAMP@ v(xdut.xrange.fb10)=@VCLAMP@ v(xdut.xrange.fb1)=@VCLAMP@
+.param vhold=@VCLAMP@
+
 * noise input at the electrode
 iin 0 in dc 0 ac 1
 
