@@ -31,9 +31,10 @@ end
 save xdut.xrange.r1_1 xdut.xrange.r1_2 xdut.xrange.r1_3
 
 * the swing of tia_out across its range throws the chain's inner nodes to a
-* false state kilovolts off under ngbehavior=hsa unless the step is held to
-* 50 ns, so every chain node is checked below
-tran 0.5u 1271u 0 50n
+* false state kilovolts off under ngbehavior=hsa unless the step is held
+* short; 50 ns still failed once at ss_cold, so the step is 20 ns, and every
+* chain node is checked below
+tran 0.5u 1271u 0 20n
 
 * every chain node, fb10, fb1, in and tia_out inside the supply for the whole run
 set live = 1
