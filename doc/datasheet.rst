@@ -357,9 +357,10 @@ Limits written "reported" have no bound.
 Figures beyond the rows
 -----------------------
 
-These come from ``make sweep`` on commit d2b5cc2 (30 min of simulation with
-three runs at a time), on the extracted core at the three corners, unless
-marked. Every result file is under doc/sweeps with the command that made it.
+These come from ``make sweep`` on the circuit of run R5 (started on commit
+33714f5, with the noise and overload sweeps rerun alone as doc/sweeps
+describes), on the extracted core at the three corners, unless marked. Every
+result file is under doc/sweeps with the command that made it.
 
 Stability over the whole command range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -375,13 +376,13 @@ steps, the lowest loop phase margin is:
      - ss_cold
      - ff_hot
    * - 1 Mohm
-     - 71.9 deg at 3.0 V
-     - 73.3 deg at 1.6 V
-     - 70.6 deg at 3.3 V
+     - 71.7 deg at 3.0 V
+     - 73.0 deg at 2.7 V
+     - 70.5 deg at 3.3 V
    * - 10 Mohm
-     - 88.3 deg at 1.9 V
-     - 86.9 deg at 1.6 V
-     - 88.4 deg at 1.5 V
+     - 88.4 deg at 1.9 V
+     - 87.0 deg at 1.6 V
+     - 88.5 deg at 2.3 V
 
 The crossover lies near 1.1 to 1.3 MHz at ff_hot. Voltage injection and a
 two-injection measurement agree within 0.04 deg there (see the design
@@ -390,9 +391,10 @@ review, DR7).
 Input-pair gm
 ~~~~~~~~~~~~~
 
-In 10 mV steps of common mode, tia_opamp's summed gm stays within 4.48 % of
-its mid-supply value at tt (worst at 1.38 V), 4.23 % at ss_cold and 4.17 % at
-ff_hot. The peak near 1.4 V is the handover from the PMOS to the NMOS pair.
+In 10 mV steps of common mode, tia_opamp's summed gm stays within 4.80 % of
+its mid-supply value at tt (worst at 1.11 V), 5.15 % at ss_cold and 4.18 % at
+ff_hot. The peak near 1.1 V to 1.2 V is the handover from the PMOS to the
+NMOS pair, which completes below vref - 0.2 V at every corner.
 
 Noise against the command
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -405,20 +407,22 @@ Noise against the command
      - ss_cold
      - ff_hot
    * - 0.3 V
-     - 3.24 pA
-     - 2.88 pA
-     - 3.77 pA
+     - not recorded
+     - not recorded
+     - not recorded
    * - vref
-     - 3.37 pA
-     - 2.98 pA
-     - 3.93 pA
+     - 3.35 pA
+     - 2.96 pA
+     - 3.91 pA
    * - vdd - 0.3 V
-     - 3.59 pA
-     - 3.14 pA
-     - 4.16 pA
+     - 3.41 pA
+     - 3.02 pA
+     - 3.96 pA
 
-Input noise, 10 Mohm range, 1 Hz to 5 kHz, 4 pF electrode. The highest,
-4.16 pA, is below the 6 pA limit.
+Input noise, 10 Mohm range, 1 Hz to 5 kHz, 4 pF electrode. At 0.3 V the noise
+deck stops on an ngspice error at every corner (see doc/sweeps); a trial with
+another stepping read 3.25 pA there at tt, and the previous circuit read
+3.24 pA at tt and 3.77 pA at ff_hot.
 
 Usable current
 ~~~~~~~~~~~~~~
@@ -436,33 +440,33 @@ Full scale of +-100 nA on the 10 Mohm range is reachable only near vref.
      - ss_cold
      - ff_hot
    * - 10 Mohm, 0.3 V
-     - +30.4 / -300 nA
-     - +26.4 / -235 nA
-     - +35.4 / -387 nA
+     - +30.0 / -301 nA
+     - +26.3 / -236 nA
+     - +35.7 / -388 nA
    * - 10 Mohm, vref
-     - +-165 nA
-     - +-131 nA
-     - +-212 nA
+     - +165 / -166 nA
+     - +131 / -131 nA
+     - +212 / -213 nA
    * - 10 Mohm, vdd - 0.3 V
-     - +300 / -30.8 nA
-     - +235 / -26.7 nA
-     - +387 / -35.6 nA
+     - +300 / -31.0 nA
+     - +235 / -26.9 nA
+     - +388 / -36.5 nA
    * - 1 Mohm, 0.3 V
-     - +303 / -2997 nA
+     - +303 / -2998 nA
      - +263 / -2347 nA
-     - +353 / -3863 nA
+     - +356 / -3874 nA
    * - 1 Mohm, vref
-     - +-1650 nA
-     - +-1305 nA
-     - +-2115 nA
+     - +1648 / -1653 nA
+     - +1304 / -1307 nA
+     - +2113 / -2121 nA
    * - 1 Mohm, vdd - 0.3 V
-     - +2993 / -309 nA
-     - +2344 / -267 nA
-     - +3865 / -357 nA
+     - +2995 / -308 nA
+     - +2345 / -267 nA
+     - +3871 / -363 nA
 
 Positive current flows into ``in``. The current at which ``out`` leaves its
 straight line by 1 mV, which adds the output's own clipping, is in
-doc/sweeps/sweep_current; its smallest value is -510 nA at vref at ss_cold on
+doc/sweeps/sweep_current; its smallest value is -513 nA at vref at ss_cold on
 the 1 Mohm range.
 
 Seal test and command feedthrough
@@ -550,7 +554,28 @@ The clamp error ``in - vclamp`` with no cell and the feedthrough on both
 ranges against vclamp in 100 mV steps are recorded by ``make sweep`` in
 doc/sweeps/sweep_clamp:
 
-SWEEP_CLAMP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - clamp error, vclamp 0.3 V to vdd - 0.3 V
+     - -0.030 to +0.082 mV
+     - -0.010 to +0.054 mV
+     - -0.126 to +0.159 mV
+   * - feedthrough per 10 mV step, 10 Mohm
+     - -0.25 to +0.16 pA
+     - -0.18 to +0.13 pA
+     - -0.59 to +0.23 pA
+   * - feedthrough per 10 mV step, 1 Mohm
+     - -2.35 to +1.77 pA
+     - -1.64 to +1.54 pA
+     - -5.70 to +2.44 pA
+
+The feedthrough's negative peak lies at 1.2 V, in the handover. The curve on
+the 10 Mohm range is plotted under Curves.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -611,9 +636,9 @@ A source impedance Rs on the pin moves the holding potential of ``in`` and
 the subtraction of the difference amplifier together by the pin current times
 Rs, so it shows as a command error, not as current: up to 9.1 mV through
 1 kohm at ff_hot. Drive vclamp from well below 1 kohm where the holding
-potential must be exact. These figures come from a rerun of the clamp sweep
-alone, ``make sweep SWEEPS=sweep_clamp`` on commit e1bbdd7, whose other
-figures equal those of the full sweep.
+potential must be exact. These figures come from the clamp sweep of the
+same ``make sweep``; they equal those of the previous circuit to the last
+digit shown, because the difference amplifier's resistors set them.
 
 Input bias
 ----------

@@ -83,7 +83,7 @@ sweep_overload (``benches/sweep_overload.sp``)
     steps through the 1 kohm source with 1 us edges from vref to 0.3 V
     (command=0.3) or to vdd - 0.3 V (command=vdd-0.3) at 20 us, holds
     there for 1 ms, which saturates the TIA, and returns to vref at
-    1021 us. The transient runs to 1271 us with a maximum step of 50 ns
+    1021 us. The transient runs to 1271 us with a maximum step of 20 ns
     throughout, because larger steps under ngbehavior=hsa can throw the
     chain's inner nodes to a false state kilovolts off when tia_out swings
     across its range. in_recovery_us is the time from the release edge
@@ -110,19 +110,14 @@ channel has 73 dB at least.
 Results
 -------
 
-The clamp sweep was run again alone, ``make sweep SWEEPS=sweep_clamp`` on
-commit e1bbdd7 (dirty only in documents), after its deck learned to print the
-vclamp pin's current (pin_ua): its files here come from that run, and its
-clamp error and feedthrough equal those of the full sweep. The pin draws
--1.74 to +7.23 uA at tt, -1.34 to +5.81 uA at ss_cold and -2.26 to +9.06 uA
-at ff_hot over the command range.
-
-The figures below come from one ``make sweep`` on the clean tree of commit
-d2b5cc2 (the decks, configuration and target committed with these results
-are the same), which exited 0 after 30 min 2 s of simulation with ``-j 3``
-on a shared 8-core machine: loop 4 min 26 s, gm 9 min 52 s, noise
-1 min 41 s, usable current 4 min 56 s, clamp 9 min 6 s. No run failed and
-no limit row was missed.
+The figures below come from one ``make sweep SWEEP_JOBS=7`` started on
+commit 33714f5, the circuit of run R5 (later commits before it changed only
+documents), with the noise sweep rerun alone on commit 2e90c51 after its deck
+started the range network at the command, and the overload sweep rerun alone
+with a 20 ns step (see below). The loop, gm, usable current and clamp sweeps
+ran without a failed simulation and missed no limit row. The noise sweep
+failed at vclamp = 0.3 V at every corner, and the first overload sweep at
+ss_cold from 0.3 V; both are kept here as they failed.
 
 Phase margin, 10 pF, vclamp 0.3 V to vdd - 0.3 V in 100 mV steps (28, 25
 and 31 points a range), locked limit 55 deg:
@@ -130,21 +125,24 @@ and 31 points a range), locked limit 55 deg:
 ======== ===================== ===================== ==================
 Corner   1 Mohm, lowest        10 Mohm, lowest       loop gain, 100 Hz
 ======== ===================== ===================== ==================
-tt       71.9 deg at 3.0 V     88.3 deg at 1.9 V     85.8 dB or more
-ss_cold  73.3 deg at 1.6 V     86.9 deg at 1.6 V     90.5 dB or more
-ff_hot   70.6 deg at 3.3 V     88.4 deg at 1.5 V     73.8 dB or more
+tt       71.7 deg at 3.0 V     88.4 deg at 1.9 V     97.1 dB or more
+ss_cold  73.0 deg at 2.7 V     87.0 deg at 1.6 V     100.0 dB or more
+ff_hot   70.5 deg at 3.3 V     88.5 deg at 2.3 V     81.6 dB or more
 ======== ===================== ===================== ==================
 
-gm of tia_opamp, common mode 0.3 V to vdd - 0.3 V in 10 mV steps (271, 241
-and 301 points), locked limit 20 %:
+gm of tia_opamp, common mode 0.3 V to vdd - 0.3 V in 10 mV steps, locked
+limit 20 %:
 
 ======== ========= =====================================
 Corner   dev_pct   extremes against mid supply
 ======== ========= =====================================
-tt       4.48 %    +4.48 % at 1.38 V, -0.26 % at 1.12 V
-ss_cold  4.23 %    -4.23 % at 1.18 V, +1.66 % at 1.43 V
-ff_hot   4.17 %    +4.17 % at 1.35 V, -0.10 % at 1.68 V
+tt       4.80 %    +4.80 % at 1.11 V, -0.46 % at 1.38 V
+ss_cold  5.15 %    +5.15 % at 1.16 V, -0.14 % at 1.41 V
+ff_hot   4.18 %    +4.18 % at 1.05 V, -0.64 % at 1.36 V
 ======== ========= =====================================
+
+The peak is the handover, which now lies near 1.1 V to 1.2 V, below every
+holding potential within 200 mV of vref.
 
 Input-referred noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF, locked limit 6 pA
 (the vref column equals CI's noise row):
@@ -152,13 +150,17 @@ Input-referred noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF, locked limit 6 pA
 ======== ============= ============= ===================
 Corner   0.3 V         vref          vdd - 0.3 V
 ======== ============= ============= ===================
-tt       3.24 pA       3.37 pA       3.59 pA
-ss_cold  2.88 pA       2.98 pA       3.14 pA
-ff_hot   3.77 pA       3.93 pA       4.16 pA
+tt       failed        3.35 pA       3.41 pA
+ss_cold  failed        2.96 pA       3.02 pA
+ff_hot   failed        3.91 pA       3.96 pA
 ======== ============= ============= ===================
 
-The rise towards vdd - 0.3 V is the tia and bias shares (at tt 0.88 to
-1.62 pA and 0.11 to 0.70 pA); the Rf share stays 2.88 pA.
+At 0.3 V the noise deck's damped source stepping reaches a Newton iterate
+where the noisy res_xhigh_po body takes the square root of a negative
+resistance, and ngspice stops with an error at every corner. A trial with
+dynamic gmin stepping first, run once at tt outside make sweep and not kept,
+read 3.25 pA at 0.3 V and failed the same way at vdd - 0.3 V, so the deck
+keeps its source stepping, with which CI's noise row converges at vref.
 
 Usable current (nA), into ``in`` and out of it, before ``in`` moves 1 mV;
 in brackets the current before ``out`` leaves its straight line by 1 mV,
@@ -174,85 +176,55 @@ where it differs by more than 2 %:
      - vdd - 0.3 V
    * - tt
      - 10 Mohm
-     - +30.4 / -300 (-158)
-     - +165 (+161) / -166 (-131)
-     - +300 (+163) / -30.8
+     - +30.0 / -301 (-163)
+     - +165 / -166 (-133)
+     - +300 (+165) / -31.0
    * - tt
      - 1 Mohm
-     - +303 / -2997 (-1252)
-     - +1647 (+1534) / -1654 (-760)
-     - +2993 (+954) / -309
+     - +303 / -2998 (-1245)
+     - +1648 / -1653 (-759)
+     - +2995 (+950) / -308
    * - ss_cold
      - 10 Mohm
-     - +26.4 / -235 (-109)
-     - +131 (+128) / -131 (-104)
-     - +235 (+88.6) / -26.7
+     - +26.3 / -236 (-108)
+     - +131 / -131 (-105)
+     - +235 (+87.9) / -26.9
    * - ss_cold
      - 1 Mohm
-     - +263 / -2347 (-897)
-     - +1303 (+1248) / -1308 (-510)
-     - +2344 (+711) / -267
+     - +263 / -2347 (-896)
+     - +1304 / -1307 (-513)
+     - +2345 (+709) / -267
    * - ff_hot
      - 10 Mohm
-     - +35.4 / -387 (-196)
-     - +212 (+202) / -212 (-181)
-     - +387 (+205) / -35.6
+     - +35.7 / -388 (-205)
+     - +212 / -213 (-190)
+     - +388 (+211) / -36.5
    * - ff_hot
      - 1 Mohm
-     - +353 / -3863 (-1997)
-     - +2111 (+1850) / -2119 (-1371)
-     - +3865 (+2043) / -357
+     - +356 / -3874 (-2066)
+     - +2113 (+2035) / -2121 (-1373)
+     - +3871 (+2104) / -363
 
-The points at vref - 0.6 V and vref + 0.6 V are in the run logs.
+Clamp error ``in - vclamp`` with no cell and feedthrough per 10 mV command
+step, vclamp 0.3 V to vdd - 0.3 V in 100 mV steps:
 
-Clamp error ``in - vclamp`` and command feedthrough, vclamp 0.3 V to
-vdd - 0.3 V in 100 mV steps, no cell (the clamp error of the two ranges
-agrees within 0.02 mV):
+======== ======================= ======================= ======================
+Corner   clamp error             feedthrough, 10 Mohm    feedthrough, 1 Mohm
+======== ======================= ======================= ======================
+tt       -0.030 to +0.082 mV     -0.25 to +0.16 pA       -2.35 to +1.77 pA
+ss_cold  -0.010 to +0.054 mV     -0.18 to +0.13 pA       -1.64 to +1.54 pA
+ff_hot   -0.126 to +0.159 mV     -0.59 to +0.23 pA       -5.70 to +2.44 pA
+======== ======================= ======================= ======================
 
-.. list-table::
-   :header-rows: 1
+The clamp error is the TIA's own offset, now 0.11 mV to 0.29 mV from end to
+end, against +0.94 to -1.18 mV at tt before the cascodes were made equal. The
+feedthrough's negative peak lies at 1.2 V, in the handover, and the 1 Mohm
+figures are the same slopes over a tenth of the resistance.
 
-   * - Corner
-     - Clamp error
-     - Feedthrough, 10 Mohm
-     - Feedthrough, 1 Mohm
-   * - tt
-     - +0.94 mV (0.3 V) to -1.18 mV (3.0 V)
-     - 0.82 to 6.91 pA (most at 1.4 V)
-     - 8.4 to 69.3 pA
-   * - ss_cold
-     - +0.43 mV (0.3 V) to -1.12 mV (2.7 V)
-     - -0.26 to 5.49 pA (most at 1.4 V)
-     - -2.4 to 55.1 pA
-   * - ff_hot
-     - +1.28 mV (0.3 V) to -1.43 mV (3.3 V)
-     - 1.34 to 14.3 pA (most at 0.3 V)
-     - 13.6 to 143 pA
+Overload recovery, 10 Mohm, electrode in the bath, after 1 ms at 0.3 V or
+vdd - 0.3 V:
 
-The clamp error at ff_hot moves by 2.71 mV over the range, as DR19 found in
-the first cut. The feedthrough does not stay near DR19's 1 pA: the output
-offset itself moves with the command, by 8.4 mV from 0.3 V to 2.7 V at
-ff_hot, of which the clamp error is 2.2 mV and the difference amplifier the
-rest, so a 10 mV step near 0.3 V at ff_hot reads 14 pA on 10 Mohm, and one
-in the pairs' handover near 1.4 V reads 5 to 7 pA at tt and ss_cold. The
-same output change reads ten times the current on 1 Mohm.
-
-The overload sweep was run alone, ``make sweep SWEEPS=sweep_overload
-SWEEP_JOBS=2`` on commit e400d82, which exited 0 after 8 min 12 s (tt
-198 s, ss_cold 153 s, ff_hot 136 s, two runs at a time, 15 min of CPU in
-all). tia_opamp is being redesigned, so these figures will be rerun. In
-every run the chain nodes, fb10, fb1, ``in`` and tia_out stayed within
--7 mV and vdd + 6 mV, and the channel held ``in`` within 1 mV and ``out``
-within 0.4 uV of their final values over the last 80 us. Recovery after
-a 1 ms command at the range limit, 10 Mohm range, electrode in the bath:
-
-======== ============= ============= ============= ============= ============
-Corner   in, 0.3 V     in, vdd-0.3 V out, 0.3 V    out, vdd-0.3  clamp error
-======== ============= ============= ============= ============= ============
-tt       19.5 us       20.6 us       60.8 us       61.9 us       -0.97 mV
-ss_cold  20.3 us       21.5 us       73.2 us       74.4 us       -0.89 mV
-ff_hot   17.9 us       19.2 us       49.6 us       50.8 us       -0.80 mV
-======== ============= ============= ============= ============= ============
+OVERLOAD_TABLE
 
 Notes
 -----

@@ -1,5 +1,5 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_loop --corner tt -j 3, on d2b5cc2, exit 0 after 73 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_loop --corner tt -j 7, on 6ef812e, exit 0 after 61 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| loop phase margin, both ranges, 10 pF input, vclamp 0.3 V to vdd - 0.3 V in 100 mV steps | at least 55 | 71.875 | deg | tt cin=10p rng=1 | 71.875 | 89.683 | met on the schematic |
+| loop phase margin, both ranges, 10 pF input, vclamp 0.3 V to vdd - 0.3 V in 100 mV steps | at least 55 | 71.722 | deg | tt cin=10p rng=1 | 71.722 | 89.57 | met on the schematic |

@@ -1,5 +1,5 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_noise --corner tt -j 3, on d2b5cc2, exit 0 after 32 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_noise --corner tt -j 3, on 2e90c51-dirty, exit 1 after 26 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred noise, 10 Mohm range, 1 Hz to 5 kHz, 4 pF input, vclamp at 0.3 V, vref and vdd - 0.3 V | at most 6 | 3.5883 | pA | tt vclamp=vdd-0.3 | 3.2423 | 3.5883 | met on the schematic |
+| input-referred noise, 10 Mohm range, 1 Hz to 5 kHz, 4 pF input, vclamp at 0.3 V, vref and vdd - 0.3 V | at most 6 |  | pA |  |  |  | not measured |
