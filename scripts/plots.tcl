@@ -101,9 +101,11 @@ set output "@DIR@/feedthrough.png"
 set title "command feedthrough per 10 mV step, 10 Mohm range, no cell, extracted, make sweep"
 set xlabel "vclamp (V)"
 set ylabel "apparent current (pA)"
+set key bottom right
 plot "@FT@_tt.txt" using 1:3 with linespoints title "tt, 3.3 V", \
      "@FT@_ss_cold.txt" using 1:3 with linespoints title "ss_cold, 3.0 V", \
      "@FT@_ff_hot.txt" using 1:3 with linespoints title "ff_hot, 3.6 V"
+set key top right
 
 set output "@DIR@/cell.png"
 set title "model cell, 10 mV step on the 10 Mohm range at tt, extracted core"
