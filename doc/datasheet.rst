@@ -469,6 +469,37 @@ straight line by 1 mV, which adds the output's own clipping, is in
 doc/sweeps/sweep_current; its smallest value is -513 nA at vref at ss_cold on
 the 1 Mohm range.
 
+Overload recovery
+~~~~~~~~~~~~~~~~~
+
+With the electrode in the bath (10 Mohm from ``in`` to vref beside the 4 pF
+electrode) on the 10 Mohm range, a command held for 1 ms at 0.3 V or at
+vdd - 0.3 V saturates the TIA. After the command returns to vref, ``in``
+is back within 1 mV of its holding potential and ``out`` within 100 uV of
+its final value after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``in``, from 0.3 V / from vdd - 0.3 V
+     - 20.0 / 21.3 us
+     - 21.0 / 21.9 us
+     - 18.4 / 20.4 us
+   * - ``out``, from 0.3 V / from vdd - 0.3 V
+     - 61.2 / 62.6 us
+     - 73.7 / 74.6 us
+     - 49.9 / 51.9 us
+
+These come from the overload sweep of ``make sweep``, a transient with a
+20 ns maximum step whose every resistor-chain node is checked at every time
+point. The channel does not latch. With a 50 ns step one run at ss_cold ended
+on a false state of the chain, kilovolts off, which is a simulation artefact
+and was caught by that check.
+
 Seal test and command feedthrough
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

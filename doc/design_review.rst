@@ -290,7 +290,7 @@ with them.
      - hides overload recovery
      - Overload transients carry a 50 ns maximum step, and every chain node
        is checked at every time point.
-     - FIGURES_DR27
+     - Recorded by make sweep (sweep_overload) at every corner, both directions, with every chain node, fb10, fb1, ``in`` and tia_out checked at every time point against -0.5 V to vdd + 0.5 V. The first sweep, with a 50 ns step, caught a false state at ss_cold from 0.3 V (chain nodes from -1.3e8 V to 6.1 kV, ``in`` at 6.1 kV at the end) and printed an error and no figure; the sweep now steps at 20 ns. With 20 ns every run recovers: ``in`` within 1 mV in 18.4 to 21.9 us and ``out`` within 100 uV in 49.9 to 74.6 us after the release, worst at ss_cold (``make sweep SWEEPS=sweep_overload``, doc/sweeps/sweep_overload).
 
 Bench findings
 --------------

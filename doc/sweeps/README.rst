@@ -116,8 +116,9 @@ documents), with the noise sweep rerun alone on commit 2e90c51 after its deck
 started the range network at the command, and the overload sweep rerun alone
 with a 20 ns step (see below). The loop, gm, usable current and clamp sweeps
 ran without a failed simulation and missed no limit row. The noise sweep
-failed at vclamp = 0.3 V at every corner, and the first overload sweep at
-ss_cold from 0.3 V; both are kept here as they failed.
+failed at vclamp = 0.3 V at every corner and is kept here as it failed. The
+first overload sweep failed at ss_cold from 0.3 V; its files are in commit
+e8e4f1f, and the rerun at 20 ns (commit 3a9708e) replaced them.
 
 Phase margin, 10 pF, vclamp 0.3 V to vdd - 0.3 V in 100 mV steps (28, 25
 and 31 points a range), locked limit 55 deg:
@@ -224,7 +225,20 @@ figures are the same slopes over a tenth of the resistance.
 Overload recovery, 10 Mohm, electrode in the bath, after 1 ms at 0.3 V or
 vdd - 0.3 V:
 
-OVERLOAD_TABLE
+======== ============= ============= ============= ============= ============
+Corner   in, from      in, from      out, from     out, from     clamp error
+         0.3 V         vdd - 0.3 V   0.3 V         vdd - 0.3 V   before
+======== ============= ============= ============= ============= ============
+tt       20.0 us       21.3 us       61.2 us       62.6 us       +0.08 mV
+ss_cold  21.0 us       21.9 us       73.7 us       74.6 us       +0.05 mV
+ff_hot   18.4 us       20.4 us       49.9 us       51.9 us       +0.15 mV
+======== ============= ============= ============= ============= ============
+
+``in`` is timed to within 1 mV of its value before the step and ``out`` to
+within 100 uV of its final value, from the release edge. Every node stayed
+inside the supply. The first overload sweep, with a 50 ns step, ended on a
+false state at ss_cold from 0.3 V (chain nodes from -1.3e8 V to 6.1 kV) and
+printed an error there, as its check should.
 
 Notes
 -----
