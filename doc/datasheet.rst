@@ -924,6 +924,9 @@ or modelled.
   1/f fit departs from the channel's spectrum by up to 17 % at single
   frequencies (7 % rms over the band). a0 is fixed at 1e5, not taken from a
   block run.
+* The crossings (make crossings, doc/crossings.rst) ran on the circuit
+  before this revision's changes to tia_opamp and the difference amplifier
+  and were not rerun.
 * The long record (make record) ran on commit 855df81, before this
   revision's circuit changes, and was not rerun. It synthesises 1/f noise
   from 0.3 Hz up, so noise below about 0.3 Hz is missing from it.
