@@ -137,7 +137,7 @@ First reading
 Review of the first cut
 -----------------------
 
-The first cut was measured against cases it was never tuned on, and the
+The first cut was measured against cases outside its benches, and the
 revised plan for layout, model, faults and crossings was read once more
 against concrete cases, without simulation.
 
@@ -219,7 +219,7 @@ against concrete cases, without simulation.
 Third reading: clamp accuracy and the modes
 -------------------------------------------
 
-The signed-off channel was measured against cases it was never tuned on, a
+The signed-off channel was measured against cases outside its benches, a
 seal test among them, and the plan's new sections on clamp accuracy and on
 the modes were read once more against concrete cases, without simulation.
 DR21 to DR23 belong to the modes, which are not built yet, and stay open
