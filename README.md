@@ -134,7 +134,10 @@ metal3 risers that the script places at the first free position along each
 device strap; there is no maze routing. The range network holds the forty
 10 Mohm and four 1 Mohm units in one row of 46, with the 1 Mohm units at
 positions 6, 17, 28 and 39 and a dummy unit at each end tied to the guard
-ring on vss. Both Cf capacitors face `in` with their top plates.
+ring on vss. Both Cf capacitors face `in` with their top plates. Every inner
+node of both chains carries its schematic name as a label, so the benches
+can start the chains at the holding potential and check them after an
+operating point.
 
 ![tia_opamp](doc/plots/tia_opamp.png)
 ![range_network](doc/plots/range_network.png)
