@@ -27,7 +27,8 @@ The third reading's statuses come from R5, ``bash .ci/run`` on a fresh clone
 of commit 90638ff with an empty HOME, which exited 0 in 13 min 20 s on 8
 cores with SIGNOFF OPEN for signoff/doupatch.toml (its one failed row,
 supply_rejection, stands on the pending list) and SIGNOFF PASS for the two
-analog configurations. R5 runs a later circuit than R2 and R4: tia_opamp's
+analog configurations. R6, the same command on commit 3a9708e, gave
+identical figures. R5 runs a later circuit than R2 and R4: tia_opamp's
 summing stage and switch reference and the difference amplifier's op-amp
 changed. The statuses of the first two readings keep the figures of the runs
 they name; the README and the datasheet give every row's figure in R5.

@@ -80,8 +80,10 @@ signoff/range_network.toml and signoff/tia_opamp.toml) on a fresh clone of
 commit 90638ff with an empty HOME, which exited 0 in 13 min 20 s on 8 cores,
 at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and
 capacitors high) and ff_hot (3.6 V, 70 C, low), with fixed-seed mismatch
-samples where a row asks for them. Later commits change documents and sweep
-results only. "Extracted" means that tia_opamp and range_network are
+samples where a row asks for them. R6, the same command on a fresh clone of
+commit 3a9708e, after the last change to a bench (the noise deck's start at
+the command, the overload sweep's step), exited 0 in 9 min 44 s with every
+figure identical to R5. Later commits change documents only. "Extracted" means that tia_opamp and range_network are
 simulated from their extracted layouts (capacitance only) and bias and
 diffamp from their schematics, with the channel netlist's two wire estimates
 between the blocks, on tia_out and on in. The rows from rf_10m_typ on are the
