@@ -32,13 +32,10 @@ reset
 alter vsup acmag = 1
 save out vdd
 ac dec 20 1 5k
-let worst = vecmax(100*mag(v(out))/mag(v(vdd)))
+let rej = 100*mag(v(out))/mag(v(vdd))
+let worst = vecmax(rej)
 set worst = "$&worst"
-reset
-alter vsup acmag = 1
-save out vdd
-ac lin 1 1k 1k
-let rej1k = 100*mag(v(out))/mag(v(vdd))
+meas ac rej1k find rej at=1k
 set rej1k = "$&rej1k"
 if abs($z - 10e6) < 3e6 and $hold < 5
   echo "supply_1k_pa_mv = $rej1k"
