@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the blocks were designed, with its cause and the fix
-that went in. Figures are from schematic runs.
+that went in. Figures are from schematic runs, except where a note names the
+extracted core; every one is a single run outside CI, with ``signoff sim``
+or ngspice on a copy, unless the note names a CI run.
 
 Start-up pull-up shorter than drawn
 -----------------------------------
@@ -508,3 +510,24 @@ two neighbouring sizings of it passed. Every channel deck now tries dynamic
 gmin stepping first, which holds each floating node near ground while the
 circuit comes up; it converges at 0.3 V in about 4 s where the fallback took
 35 to 90 s.
+
+A 50 ns step that still let the chain run away
+----------------------------------------------
+
+The first overload sweep stepped at 50 ns, which the tool notes had found
+enough. At ss_cold, after 1 ms at vclamp 0.3 V, the extracted range network's
+chain nodes reached -1.3e8 V and 6.1 kV and ``in`` ended at 6.1 kV, and the
+sweep's check printed an error and no figure (make sweep, commit e8e4f1f's
+files). The sweep now steps at 20 ns, and every corner and direction
+recovers (commit 3a9708e's files).
+
+The noise deck at vclamp 0.3 V
+------------------------------
+
+The noise sweep at vclamp 0.3 V stopped at every corner with ngspice's
+"out of range for sqrt" error from the noisy res_xhigh_po body on a wide
+Newton iterate, after the circuit changes of this revision; starting the
+range network at the command did not help. Dynamic gmin stepping first
+mended 0.3 V at tt and broke vdd - 0.3 V, so the deck keeps its damped
+source stepping, which CI's noise row needs at vref, and the point is
+recorded as failed in doc/sweeps.
