@@ -346,8 +346,8 @@ Every figure in the table comes from one run, R5: ``bash .ci/run`` on a
 fresh clone of commit 90638ff with an empty HOME, which ran the tests, ``make
 layout`` and ``signoff run`` on the three configurations and exited 0 in
 13 min 20 s on 8 cores. R6, the same command on a fresh clone of commit
-3a9708e, after the last change to a bench, exited 0 in 9 min 44 s with every
-figure identical to R5. Its verdicts were SIGNOFF OPEN for signoff/doupatch.toml, whose only
+3a9708e, exited 0 in 9 min 44 s with every figure identical to R5, and so
+did R7 on commit c2b2288, after the last change to a bench. Its verdicts were SIGNOFF OPEN for signoff/doupatch.toml, whose only
 failed row, supply_rejection, stands on the pending list (see Misses), with
 both planted circuit faults caught, and SIGNOFF PASS for
 signoff/range_network.toml and signoff/tia_opamp.toml, with zero DRC errors,

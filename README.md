@@ -83,7 +83,9 @@ capacitors high) and ff_hot (3.6 V, 70 C, low), with fixed-seed mismatch
 samples where a row asks for them. R6, the same command on a fresh clone of
 commit 3a9708e, after the last change to a bench (the noise deck's start at
 the command, the overload sweep's step), exited 0 in 9 min 44 s with every
-figure identical to R5. Later commits change documents only. "Extracted" means that tia_opamp and range_network are
+figure identical to R5, and so did R7 on commit c2b2288, after the supply
+rejection bench took its 1 kHz figure from its band sweep (13 min 57 s).
+Later commits change documents only. "Extracted" means that tia_opamp and range_network are
 simulated from their extracted layouts (capacitance only) and bias and
 diffamp from their schematics, with the channel netlist's two wire estimates
 between the blocks, on tia_out and on in. The rows from rf_10m_typ on are the
