@@ -84,6 +84,7 @@ sweep: layout
 	 test -z "$$failed" || { echo "== sweep failed:$$failed (see doc/sweeps)"; exit 1; }
 
 unit: pytest
+	tclsh scripts/open_copy.tcl
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout

@@ -11,9 +11,6 @@ iin 0 in dc 0 ac 1
 .control
 set num_threads=1
 
-* gmin and source stepping can fail on the range network, and ngspice's
-* 10 us transient fallback then stops mid-slew; 1 ms from power-on reaches
-* the channel's real operating point
 optran 0 1 1 100n 1m 0
 set wr_singlescale
 set wr_vecnames

@@ -13,16 +13,12 @@ vcls vcls 0 {vset} ac 0
 * ac probe for the live-loop check
 iin 0 in dc 0 ac 0
 
-* start the range network at vclamp, as the loop bench does
-.nodeset v(in)={vset} v(xdut.tia_out)={vset} v(xdut.xrange.fb10)={vset} v(xdut.xrange.fb1)={vset}
+* range network started at the command
 .param vhold={vset}
 
 .control
 set num_threads=1
 
-* gmin and source stepping can fail on the range network, and ngspice's
-* 10 us transient fallback then stops mid-slew; 1 ms from power-on reaches
-* the channel's real operating point
 optran 0 1 1 100n 1m 0
 
 let rfnom = 10e6

@@ -15,9 +15,6 @@ iin 0 in dc 0 pwl(0 0 200u 0 210u -100n 300u -100n 310u -75n 400u -75n 410u -50n
 .control
 set num_threads=1
 
-* gmin and source stepping can fail on the range network, and ngspice's
-* 10 us transient fallback then stops mid-slew; 1 ms from power-on reaches
-* the channel's real operating point
 optran 0 1 1 100n 1m 0
 save out vref in vcl
 tran 1u 1.1m

@@ -18,7 +18,7 @@ set vref $env(SIGNOFF_VREF)
 # a bench deck with the corner and netlist in place of signoff's own
 proc deck {bench {extra ""}} {
     global root env
-    set text [string map [list {$ROOT} $root {${ROOT}} $root] [slurp $root/benches/$bench]]
+    set text [inline $root/benches/$bench]
     set title [string range $text 0 [string first "\n" $text]]
     set body [string range $text [string length $title] end]
     return "${title}.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n$extra$body"
@@ -154,23 +154,14 @@ foreach tc {0 1} {
 set model10 $model(0,10)
 set model1 $model(0,1)
 
-# transistor channel at three commands; the deck and board start at vref, so
-# the board goes in place of its include with the range network started at
+# transistor channel at three commands, with the range network started at
 # the command
-set board [string map [list {$ROOT} $root {${ROOT}} $root] [slurp $root/benches/channel.spice]]
-if {[regsub -all -line {^\.nodeset .*$} $board {} board] != 1} {
-    fail "benches/channel.spice has no single .nodeset line to replace"
-}
-set include ".include $root/benches/channel.spice"
 set errors {}
 set errors1 {}
 foreach {label command} [list low 0.3 mid $vref high [expr {$vdd - 0.3}]] {
-    set nodes [format ".nodeset v(in)=%s v(xdut.tia_out)=%s v(xdut.xrange.fb10)=%s v(xdut.xrange.fb1)=%s\n.param vhold=%s\n" $command $command $command $command $command]
     set text [deck ac.sp]
-    set count [expr {[string first $include $text] >= 0}]
-    set text [string map [list $include $board$nodes] $text]
-    incr count [regsub -all -line {^(vcls vcls 0 )\{vref\}$} $text "\\1{$command}" text]
-    if {$count != 2} {
+    set count [regsub -all -line {^(vcls vcls 0 )\{vref\}$} $text "\\1{$command}\n.param vhold=$command" text]
+    if {$count != 1} {
         fail "could not set vclamp to $command V in the ac deck"
     }
     set log [simulate ac_$label $text]

@@ -20,7 +20,7 @@ if {[info exists env(SIGNOFF_VCLAMP)] && $env(SIGNOFF_VCLAMP) ne ""} {
 }
 
 # board of the channel benches, with the project root written in
-set board [string map [list {$ROOT} $root {${ROOT}} $root] [slurp $root/benches/channel.spice]]
+set board [inline $root/benches/channel.spice]
 
 set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BOARD@ $board @VCLAMP@ $vclamp] {doupatch input-referred current noise, 10 Mohm range, 4 pF electrode
 .include "@HEADER@"
@@ -37,8 +37,7 @@ set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_
 vsup vsup 0 {vdd}
 vcls vcls 0 @VCLAMP@
 
-* range network started at the command, as the board starts it at vref
-.nodeset v(in)=@VCLAMP@ v(xdut.tia_out)=@VCLAMP@ v(xdut.xrange.fb10)=@VCLAMP@ v(xdut.xrange.fb1)=@VCLAMP@
+* range network started at the command
 .param vhold=@VCLAMP@
 
 * noise input at the electrode

@@ -10,9 +10,6 @@ iin 0 in dc 0 ac 1
 .control
 set num_threads=1
 
-* gmin and source stepping can fail on the range network, and ngspice's
-* 10 us transient fallback then stops mid-slew; 1 ms from power-on reaches
-* the channel's real operating point
 optran 0 1 1 100n 1m 0
 * transimpedance at 1 Hz; each range starts from the deck again
 ac lin 1 1 1

@@ -42,3 +42,19 @@ proc ngspice_run {folder name {flags ""}} {
     }
     return $log
 }
+
+# a bench file with the project root written in and its includes from
+# benches/ inlined, for decks that ngspice reads outside signoff
+proc inline {path} {
+    global root
+    set text [string map [list {$ROOT} $root {${ROOT}} $root] [slurp $path]]
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> file] && [string match $root/benches/* $file]} {
+            lappend lines [string trimright [inline $file] "\n"]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines "\n"]
+}

@@ -13,16 +13,12 @@ vcls vcls 0 {vclamp}
 * of 4 ms
 iin 0 in dc 0 ac 0 pwl(0 0 100u 0 4100u {iend})
 
-* start the range network at vclamp, as the loop bench does
-.nodeset v(in)={vclamp} v(xdut.tia_out)={vclamp} v(xdut.xrange.fb10)={vclamp} v(xdut.xrange.fb1)={vclamp}
+* range network started at the command
 .param vhold={vclamp}
 
 .control
 set num_threads=1
 
-* gmin and source stepping can fail on the range network, and ngspice's
-* 10 us transient fallback then stops mid-slew; 1 ms from power-on reaches
-* the channel's real operating point
 optran 0 1 1 100n 1m 0
 
 let rfnom = 10e6

@@ -4,45 +4,24 @@ doupatch tia loop phase margin over vclamp in 100 mV steps, voltage injection at
 .csparam vddc = {vdd}
 .csparam rngc = {rng}
 
-* channel of ip/doupatch.spice, with the loop opened at tia_opamp out
-xbias vdd 0 ibias_tia ibias_da bias
-xtia vdd 0 vcl in tia_drv ibias_tia tia_opamp
-xrange vdd 0 in tia_out rng range_network
-xdiff vdd 0 tia_out vcl vref out ibias_da diffamp
-cw_tia tia_out 0 50f
-cw_in in 0 20f
-
-* zero-volt probe; the tia output impedance is a few hundred ohms against
-* about 100 kohm of load near crossover, so voltage injection alone reads the
-* loop gain
-vprb tia_out tia_drv dc 0 ac 1
-
-* board
+.include $ROOT/benches/channel_open.spice
+.param vhold={vset}
 vsup vsup 0 {vdd}
-rsup vsup vdd 1
 vcls vcls 0 {vset}
-rcls vcls vcl 1k
-vrefs vrefs 0 {vref}
-rref vrefs vref 100
-vrngs vrngs 0 {rng*vdd}
-rrng vrngs rng 1k
-cel in 0 {cin}
-cload out 0 20p
-
-* gmin and damped source stepping, see benches/channel.spice; it still lands on
-* false points kilovolts away at some vclamp values unless the range network
-* starts from vclamp
-.options noopiter nodedamping
-.nodeset v(in)={vset} v(tia_out)={vset} v(xrange.fb10)={vset} v(xrange.fb1)={vset}
-.include $ROOT/benches/chain.spice
+.csparam live_hold_mv = {live_hold*1000}
 
 .control
 set num_threads=1
 
-* gmin and source stepping can fail on the range network, and ngspice's
-* 10 us transient fallback then stops mid-slew; 1 ms from power-on reaches
-* the channel's real operating point
 optran 0 1 1 100n 1m 0
+
+* fb10, fb1 and the inner nodes of both chains
+set chain = ( xdut.xrange.fb10 xdut.xrange.fb1 xdut.xrange.r1_1 xdut.xrange.r1_2 xdut.xrange.r1_3 )
+let n = 1
+repeat 39
+  set chain = ( $chain xdut.xrange.r10_$&n )
+  let n = n + 1
+end
 
 let npoint = floor((vddc - 0.6)/0.1 + 0.5) + 1
 set npoint = "$&npoint"
@@ -50,23 +29,50 @@ set k = 0
 repeat $npoint
   let vset = 0.3 + $k*0.1
   alterparam vset = $&vset
+
+  * live check: in on the vclamp pin, and every node of both chains
+  * between the rails, away from the false points kilovolts off
   reset
-  save tia_drv tia_out
+  save in vcl $chain
+  op
+  let holdmv = 1000*(v(in) - v(vcl))
+  let lowest = vddc
+  let highest = 0
+  foreach node $chain
+    let lowest = min(lowest, v($node))
+    let highest = max(highest, v($node))
+  end
+  set live = 1
+  if abs(holdmv) > live_hold_mv or lowest < 0 or highest > vddc
+    set live = 0
+  end
+  let fb10v = v(xdut.xrange.fb10)
+  let fb1v = v(xdut.xrange.fb1)
+  set held = "in - vcl $&holdmv mV, fb10 $&fb10v V, fb1 $&fb1v V, chain nodes from $&lowest V to $&highest V"
+  echo "vclamp $&vset $held"
+
+  reset
+  save xdut.tia_drv xdut.tia_out
   ac dec 20 100 1g
-  let t = -v(tia_drv)/v(tia_out)
+  let t = -v(xdut.tia_drv)/v(xdut.tia_out)
   let tmag = mag(t)
   let tph = 180/pi*cph(t)
   let t100db = db(tmag[0])
 
   * a clipped or dead loop has no gain at low frequency
-  if tmag[0] > 10
+  if $live = 0
+    echo "pm_deg = 0"
+    echo "error: loop not holding at vclamp $&vset, $held"
+  end
+  if $live = 1 and tmag[0] > 10
     meas ac fc when tmag=1 fall=1
     meas ac phc find tph when tmag=1 fall=1
     let pm_deg = 180 + phc
     let fc_khz = fc/1000
     echo "pm_deg = $&pm_deg"
     echo "vclamp $&vset pm_deg $&pm_deg fc_khz $&fc_khz t100_db $&t100db"
-  else
+  end
+  if $live = 1 and tmag[0] <= 10
     echo "pm_deg = 0"
     echo "error: loop dead at vclamp $&vset"
   end

@@ -17,9 +17,6 @@ rbath in vref 10meg
 .control
 set num_threads=1
 
-* gmin and source stepping can fail on the range network, and ngspice's
-* 10 us transient fallback then stops mid-slew; 1 ms from power-on reaches
-* the channel's real operating point
 optran 0 1 1 100n 1m 0
 
 save in vcl out vref xdut.tia_out xdut.xrange.fb10 xdut.xrange.fb1

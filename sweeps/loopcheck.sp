@@ -3,38 +3,23 @@ doupatch loop gain at the tia output, voltage injection against two injections
 .param rng=1 cin=10p vset={vref} vac=1 iac=0
 .csparam vddc = {vdd}
 
-* channel of ip/doupatch.spice, with the loop opened at tia_opamp out
-xbias vdd 0 ibias_tia ibias_da bias
-xtia vdd 0 vcl in tia_drv ibias_tia tia_opamp
-xrange vdd 0 in tia_out rng range_network
-xdiff vdd 0 tia_out vcl vref out ibias_da diffamp
-cw_tia tia_out 0 50f
-cw_in in 0 20f
-
-* same break point as benches/loop.sp, voltage and current injection
-vprb tia_out tia_drv dc 0 ac {vac}
-iprb 0 tia_out dc 0 ac {iac}
-
-* board
+.include $ROOT/benches/channel_open.spice
+.param vhold={vset} probe_v={vac} probe_i={iac}
 vsup vsup 0 {vdd}
-rsup vsup vdd 1
 vcls vcls 0 {vset}
-rcls vcls vcl 1k
-vrefs vrefs 0 {vref}
-rref vrefs vref 100
-vrngs vrngs 0 {rng*vdd}
-rrng vrngs rng 1k
-cel in 0 {cin}
-cload out 0 20p
-
-* as benches/loop.sp
-.options noopiter nodedamping
-.nodeset v(in)={vset} v(tia_out)={vset} v(xrange.fb10)={vset} v(xrange.fb1)={vset}
-.include $ROOT/benches/chain.spice
+.csparam live_hold_mv = {live_hold*1000}
 
 .control
 set num_threads=1
 optran 0 1 1 100n 1m 0
+
+* fb10, fb1 and the inner nodes of both chains
+set chain = ( xdut.xrange.fb10 xdut.xrange.fb1 xdut.xrange.r1_1 xdut.xrange.r1_2 xdut.xrange.r1_3 )
+let n = 1
+repeat 39
+  set chain = ( $chain xdut.xrange.r10_$&n )
+  let n = n + 1
+end
 
 set k = 0
 foreach name lo mid hi
@@ -45,21 +30,32 @@ foreach name lo mid hi
   alterparam vac = 1
   alterparam iac = 0
   reset
+  save in vcl $chain
   op
   let hold = 1000*abs(v(in) - v(vcl))
   set hold = "$&hold"
+  let lowest = vddc
+  let highest = 0
+  foreach node $chain
+    let lowest = min(lowest, v($node))
+    let highest = max(highest, v($node))
+  end
+  set live = 1
+  if $hold > live_hold_mv or lowest < 0 or highest > vddc
+    set live = 0
+  end
 
   reset
-  save tia_drv tia_out vprb#branch
+  save xdut.tia_drv xdut.tia_out v.xdut.vprb#branch
   ac dec 20 100 1g
-  let tv = -v(tia_drv)/v(tia_out)
+  let tv = -v(xdut.tia_drv)/v(xdut.tia_out)
   set vplot = $curplot
   alterparam vac = 0
   alterparam iac = 1
   reset
-  save tia_drv tia_out vprb#branch
+  save xdut.tia_drv xdut.tia_out v.xdut.vprb#branch
   ac dec 20 100 1g
-  let ti = i(vprb)/(1 - i(vprb))
+  let ti = i(v.xdut.vprb)/(1 - i(v.xdut.vprb))
   let tv = {$vplot}.tv
   let tt = (tv*ti - 1)/(tv + ti + 2)
 
@@ -67,8 +63,8 @@ foreach name lo mid hi
   let tph = 180/pi*cph(tv)
   let smag = mag(tt)
   let sph = 180/pi*cph(tt)
-  if $hold > 5 or tmag[0] < 10 or smag[0] < 10
-    echo "error: loop dead or in off vclamp at vclamp $&vset, $hold mV"
+  if $live = 0 or tmag[0] < 10 or smag[0] < 10
+    echo "error: loop dead, in off vclamp or a chain node off the rails at vclamp $&vset, $hold mV, chain nodes from $&lowest V to $&highest V"
   else
     meas ac fcv when tmag=1 fall=1
     meas ac phv find tph when tmag=1 fall=1
