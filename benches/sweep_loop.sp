@@ -1,10 +1,10 @@
 doupatch tia loop phase margin over vclamp in 100 mV steps, voltage injection at the tia output
 
-.param rng=0 cin=4p vset={vref}
 .csparam vddc = {vdd}
 .csparam rngc = {rng}
 
 .include $ROOT/benches/channel_open.spice
+.param rng=0 cin=4p vset={vref}
 .param vhold={vset}
 vsup vsup 0 {vdd}
 vcls vcls 0 {vset}

@@ -1,9 +1,9 @@
 doupatch loop gain at the tia output, voltage injection against two injections
 
-.param rng=1 cin=10p vset={vref} vac=1 iac=0
 .csparam vddc = {vdd}
 
 .include $ROOT/benches/channel_open.spice
+.param rng=1 cin=10p vset={vref} vac=1 iac=0
 .param vhold={vset} probe_v={vac} probe_i={iac}
 vsup vsup 0 {vdd}
 vcls vcls 0 {vset}
