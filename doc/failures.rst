@@ -531,3 +531,15 @@ range network at the command did not help. Dynamic gmin stepping first
 mended 0.3 V at tt and broke vdd - 0.3 V, so the deck keeps its damped
 source stepping, which CI's noise row needs at vref, and the point is
 recorded as failed in doc/sweeps.
+
+Board defaults that overrode a loop deck's range
+------------------------------------------------
+
+When the loop decks moved onto the shared board, the board's default
+``.param rng=0 cin=4p`` came after the loop check's own ``.param rng=1
+cin=10p``, and ngspice keeps the last definition, so the check ran the
+10 Mohm range with 4 pF and read 87.4 deg where its case (1 Mohm, 10 pF,
+ff_hot) gives 70.4 deg. signoff appends a row's parameters after the deck,
+so the CI rows were not affected. Every deck now sets its own parameters
+after the board's include (``signoff sim sweeps/loopcheck.toml loopcheck
+--corner ff_hot``, before and after, commit fb3c8e9).
