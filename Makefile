@@ -56,7 +56,8 @@ record: layout gnuplot
 # the records too long for CI, one bench and corner at a time, because
 # signoff sim empties the bench's folder; every result, failed or not, is
 # copied to doc/sweeps/BENCH, and any failed simulation fails the target;
-# make sweep SWEEPS=sweep_overload runs one sweep alone
+# make sweep SWEEPS=sweep_overload runs one sweep alone. The commit is read
+# once before the first copy, which would otherwise mark it dirty
 SWEEPS ?= sweep_loop sweep_gm sweep_noise sweep_current sweep_clamp sweep_overload
 SWEEP_CORNERS ?= tt ss_cold ff_hot
 SWEEP_JOBS ?= 3
@@ -65,7 +66,7 @@ sweep: layout
 	@for bench in $(SWEEPS); do \
 	  grep -q "^name = \"$$bench\"$$" sweeps/sweep.toml || { echo "no bench $$bench in sweeps/sweep.toml"; exit 1; }; \
 	 done
-	@mkdir -p build/sweeps; failed=""; \
+	@mkdir -p build/sweeps; failed=""; commit=$$(git describe --always --dirty); \
 	 for bench in $(SWEEPS); do \
 	  for corner in $(SWEEP_CORNERS); do \
 	    command="$(SIGNOFF) sim sweeps/sweep.toml $$bench --corner $$corner -j $(SWEEP_JOBS)"; \
@@ -75,7 +76,7 @@ sweep: layout
 	    rc=$$(cat build/sweeps/$$bench.$$corner.rc); seconds=$$(( $$(date +%s) - start )); \
 	    tclsh scripts/sweep_copy.tcl build/signoff/sweep.sim.$$bench/spec doc/sweeps/$$bench $$corner \
 	      build/sweeps/$$bench.$$corner.txt \
-	      "made by: make sweep, that is $$command, on $$(git describe --always --dirty), exit $$rc after $$seconds s" \
+	      "made by: make sweep, that is $$command, on $$commit, exit $$rc after $$seconds s" \
 	      || rc=copy; \
 	    echo "== $$bench $$corner end $$(date +%T): exit $$rc after $$seconds s"; \
 	    test "$$rc" = 0 || failed="$$failed $$bench/$$corner"; \
