@@ -10,7 +10,13 @@ vsup vsup 0 {vdd}
 .csparam onlyc = {only_vref}
 vcls vcls 0 {vset} ac 0
 
-* ac probe for the live-loop check
+* board thresholds
+.csparam live_hold_mv = {live_hold*1000}
+.csparam live_out_mv = {live_out*1000}
+.csparam live_rf = {live_rf}
+.csparam live_loop_db = {live_loop_db}
+
+* ac probe
 iin 0 in dc 0 ac 0
 
 * range network started at the command
@@ -23,13 +29,20 @@ optran 0 1 1 100n 1m 0
 
 let rfnom = 10e6
 
+* fb10, fb1 and the inner nodes of both chains
+set chain = ( xdut.xrange.fb10 xdut.xrange.fb1 xdut.xrange.r1_1 xdut.xrange.r1_2 xdut.xrange.r1_3 )
+let n = 1
+repeat 39
+  set chain = ( $chain xdut.xrange.r10_$&n )
+  let n = n + 1
+end
+
 * the handover centre is the peak of the tia's own offset slope,
 * d(in - vcl)/d(vcl): no labelled node of the extracted tia_opamp tells how
-* much tail is steered without the switch mirror's own law, and the peak is
-* where the harm is. The scan covers 0.9 V (the nmos pair's edge at ss_cold)
-* to vref + 0.1 V on a 25 mV grid: every fourth point, then 50 mV and 25 mV
-* either side of the best (the peak is over 150 mV wide), and a parabola
-* through the best and its neighbours
+* much tail is steered, and the peak is where the harm is. The scan covers
+* 0.9 V (the nmos pair's edge at ss_cold) to vref + 0.1 V on a 25 mV grid:
+* every fourth point, then 50 mV and 25 mV either side of the best (the peak
+* is over 150 mV wide), and a parabola through the best and its neighbours
 set handover = 0
 set found = 1
 let nfine = floor((vrefc + 0.1 - 0.9)/0.025 + 1e-6) + 1
@@ -107,7 +120,7 @@ if onlyc < 0.5
   end
 end
 
-* window points first, then the range points
+* window points, then range points
 let below = vrefc - 0.2
 let above = vrefc + 0.2
 let top = vddc - 0.3
@@ -129,54 +142,61 @@ foreach tag $tags
 
   * index 4 is the handover point
   if $index ne 4 or $found > 0
+    * operating point
     alterparam vset = $point
     reset
-    save in vcl out vref vdd xdut.tia_out xdut.xrange.fb10 xdut.xrange.fb1
+    save in vcl out vref xdut.tia_out $chain
     op
     let holdmv = 1000*(v(in) - v(vcl))
     let offmv = 1000*(v(out) - v(vref))
     let tiav = v(xdut.tia_out)
+    let lowest = vddc
+    let highest = 0
+    foreach node $chain
+      let lowest = min(lowest, v($node))
+      let highest = max(highest, v($node))
+    end
     let fb10v = v(xdut.xrange.fb10)
     let fb1v = v(xdut.xrange.fb1)
-    let inside = fb10v gt 0 and fb10v lt v(vdd) and fb1v gt 0 and fb1v lt v(vdd)
     set hold = "$&holdmv"
     set off = "$&offmv"
     set tia = "$&tiav"
+    set chainlo = "$&lowest"
+    set chainhi = "$&highest"
     set fb10 = "$&fb10v"
     set fb1 = "$&fb1v"
-    set inside = "$&inside"
 
-    * command slope, and the tia's own offset slope at the same point; each
+    * command slope of out - vref, and the tia's own offset slope; each
     * analysis starts from the deck again, as in the scan
     reset
     alter vcls acmag = 1
     alter iin acmag = 0
-    save out in vcl vcls
+    save out vref in vcl vcls
     ac lin 1 1m 1m
-    let ftpa = 1e12*0.01*real(v(out)/v(vcls))/rfnom
+    let ftpa = 1e12*0.01*real((v(out) - v(vref))/v(vcls))/rfnom
     let slope = real((v(in) - v(vcl))/v(vcl))
     set ft = "$&ftpa"
     set slope = "$&slope"
 
-    * transimpedance, and the loop gain as the ratio of out to in for a
-    * current into in
+    * transimpedance, and loop gain as out over in
     reset
     alter vcls acmag = 0
     alter iin acmag = 1
-    save out in
+    save out vref in
     ac lin 1 1m 1m
-    let zv = mag(v(out))
-    let loopdb = db(mag(v(out))/mag(v(in)))
+    let zv = mag(v(out) - v(vref))
+    let loopdb = db(mag(v(out) - v(vref))/mag(v(in)))
     set z = "$&zv"
     set loop = "$&loopdb"
 
-    * 73 dB is the least of a live loop (ff_hot, 0.3 V), 67 dB the most of a
-    * tia_opamp starved of its bias; a dead difference amplifier sits at a rail.
-    * in holds vclamp within 10 mV, as mismatch samples reach -3.7 mV at tt and
-    * a starved tia leaves tens of mV
-    if $loop > 70 and abs($z - rfnom) < 0.3*rfnom and abs($hold) < 10 and abs($off) < 100 and $inside > 0
+    * live check
+    set live = 0
+    if $loop > live_loop_db and abs($z - rfnom) < live_rf*rfnom and abs($hold) < live_hold_mv and abs($off) < live_out_mv and $chainlo > 0 and $chainhi < vddc
+      set live = 1
+    end
+    if $live > 0
       echo "ft_{$tag}_pa = $ft"
-      echo "$tag vclamp $point ft_pa $ft tia_slope $slope hold_mv $hold out_mv $off loop_db $loop z $z fb10 $fb10 fb1 $fb1"
+      echo "$tag vclamp $point ft_pa $ft tia_slope $slope hold_mv $hold out_mv $off loop_db $loop z $z fb10 $fb10 fb1 $fb1 chain $chainlo to $chainhi"
       let size = abs($ft)
       if $index < 3
         if size > $window
@@ -189,7 +209,7 @@ foreach tag $tags
       end
     else
       set fail = 1
-      echo "error: loop not holding at vclamp $point ($tag), in - vclamp $hold mV, out - vref $off mV, tia_out $tia V, loop gain $loop dB, z $z ohm, fb10 $fb10 V, fb1 $fb1 V"
+      echo "error: loop not holding at vclamp $point ($tag), in - vclamp $hold mV, out - vref $off mV, tia_out $tia V, loop gain $loop dB, z $z ohm, fb10 $fb10 V, fb1 $fb1 V, chain nodes from $chainlo V to $chainhi V"
     end
   end
   set index = $inext
