@@ -36,6 +36,10 @@ set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_
 
 vsup vsup 0 {vdd}
 vcls vcls 0 @VCLAMP@
+.csparam vddc = {vdd}
+
+* board threshold
+.csparam live_hold_mv = {live_hold*1000}
 
 * range network started at the command
 .param vhold=@VCLAMP@
@@ -50,13 +54,32 @@ ichk 0 rchk dc 1n ac 1
 .control
 set num_threads=1
 
+* fb10, fb1 and the inner nodes of both chains
+set chain = ( xdut.xrange.fb10 xdut.xrange.fb1 xdut.xrange.r1_1 xdut.xrange.r1_2 xdut.xrange.r1_3 )
+let n = 1
+repeat 39
+  set chain = ( $chain xdut.xrange.r10_$&n )
+  let n = n + 1
+end
+
+* live check
 op
 let holdmv = 1000*abs(v(in) - v(vcl))
 let rdc = v(rchk)/1n
+let lowest = vddc
+let highest = 0
+foreach node $chain
+  let lowest = min(lowest, v($node))
+  let highest = max(highest, v($node))
+end
 set hold = "$&holdmv"
 set rcheck = "$&rdc"
-if $hold > 5
-  echo "error: in does not follow vclamp, $hold mV off"
+set chainlo = "$&lowest"
+set chainhi = "$&highest"
+if $hold < live_hold_mv and $chainlo > 0 and $chainhi < vddc
+  echo "in - vcl $hold mV, chain nodes from $chainlo V to $chainhi V"
+else
+  echo "error: loop not holding, in - vcl $hold mV, chain nodes from $chainlo V to $chainhi V"
   quit 1
 end
 
@@ -64,15 +87,15 @@ end
 * every analysis starts from a reloaded circuit, as the checked op did
 reset
 
-* transimpedance at the noise points; ac spreads its points evenly up to the
-* stop frequency and noise steps by exactly a twentieth of a decade, so the
-* two grids meet only when the stop is a whole decade
+* transimpedance of out - vref at the noise points; ac spreads its points
+* evenly up to the stop frequency and noise steps by exactly a twentieth of
+* a decade, so the two grids meet only when the stop is a whole decade
 ac dec 20 1 10k
-let g = mag(v(out))
+let g = mag(v(out) - v(vref))
 set pac = $curplot
 reset
 
-noise v(out) iin dec 20 1 10k 1
+noise v(out,vref) iin dec 20 1 10k 1
 setplot previous
 let gain = {$pac}.g
 settype notype gain

@@ -144,10 +144,15 @@ def channel(path):
     if "gain" in plot:
         gain = np.abs(plot["gain"][band])
         valid = np.isfinite(transfer) & (transfer > 0)
+        if not np.any(valid):
+            raise MeasureError(f"{path}: onoise/inoise is nan or not positive at every point of the band, "
+                               "so the gain check runs nowhere")
         if np.any(np.abs(gain[valid] / transfer[valid] - 1) > GAIN_TOLERANCE):
             raise MeasureError(f"{path}: gain disagrees with onoise/inoise, so the analyses ran at different operating points")
+        unchecked = frequency[~valid]
     else:
         gain = transfer
+        unchecked = frequency[:0]
     if not (np.all(np.isfinite(gain)) and np.all(gain > 0)):
         raise MeasureError(f"{path}: no valid gain at every point of the band (write a gain vector)")
 
@@ -156,11 +161,13 @@ def channel(path):
         raise MeasureError(f"{path}: no per-device contributions (set pts-per-summary in .noise)")
     powers = {}
     dropped = 0
+    values = 0
     for name in leaves:
         density = plot[name][band]
         bad = ~np.isfinite(density) | (density < 0)
         if np.any(bad):
             dropped += 1
+            values += int(np.count_nonzero(bad))
         powers[name] = np.where(bad, 0.0, density) ** 2 / gain**2
 
     summed = np.sum(list(powers.values()), axis=0)
@@ -175,7 +182,9 @@ def channel(path):
         if members:
             shares[block] = math.sqrt(integrate(frequency, np.sum(members, axis=0)))
     fit = fit_spectrum(frequency, total, path)
-    return math.sqrt(integrate(frequency, total)), shares, dropped, len(leaves), fit
+    counts = {"dropped": dropped, "values": values, "leaves": len(leaves), "points": len(frequency),
+              "unchecked": unchecked}
+    return math.sqrt(integrate(frequency, total)), shares, counts, fit
 
 
 def main():
@@ -185,7 +194,7 @@ def main():
             raise MeasureError("SIGNOFF_DIR is not set")
         kelvin = temperature()
         error_pct = check_resistor(os.path.join(folder, "check.raw"), kelvin)
-        rms, shares, dropped, count, (white, flicker, fit_rms) = channel(os.path.join(folder, "chan.raw"))
+        rms, shares, counts, (white, flicker, fit_rms) = channel(os.path.join(folder, "chan.raw"))
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -204,8 +213,15 @@ def main():
     for block, _ in BLOCKS:
         if block not in shares:
             print(f"no contribution names a {block} instance, so share_{block}_pa is not printed")
-    print(f"dropped_contributions = {dropped}")
-    print(f"{dropped} of {count} noise contributions were negative or nan and count as zero")
+    print(f"dropped_contributions = {counts['dropped']}")
+    print(f"{counts['dropped']} of {counts['leaves']} noise contributions were negative or nan at "
+          f"{counts['values']} band values in all, and count as zero there")
+    unchecked = counts["unchecked"]
+    print(f"gain_unchecked_points = {len(unchecked)}")
+    if len(unchecked):
+        listed = ", ".join(f"{value:.4g}" for value in unchecked)
+        print(f"the gain check could not be made at {len(unchecked)} of {counts['points']} band points, "
+              f"where onoise/inoise is nan or not positive: {listed} Hz")
     return 0
 
 

@@ -128,10 +128,41 @@ def test_nan_total_needs_gain(tmp_path):
     nan = np.full_like(plot["frequency"], float("nan"))
     changes = {"inoise_spectrum": nan, "onoise_spectrum": nan}
     assert run(tmp_path, modified(tmp_path, "ideal_r.raw", changes), "kit_r.raw")[0] == 1
-    changes["gain"] = np.full_like(nan, 10e6)
+
+
+def test_gain_checked_nowhere_fails(tmp_path):
+    plot = rawfile.read(case("ideal_r.raw"))[0]
+    nan = np.full_like(plot["frequency"], float("nan"))
+    changes = {"inoise_spectrum": nan, "onoise_spectrum": nan, "gain": np.full_like(nan, 10e6)}
+    path = modified(tmp_path, "ideal_r.raw", changes)
+    with pytest.raises(noise.MeasureError, match="gain check runs nowhere"):
+        noise.channel(str(path))
+    code, figures, error = run(tmp_path, path, "kit_r.raw")
+    assert code == 1 and "in_rms_pa" not in figures
+    assert "gain check runs nowhere" in error
+
+
+def test_counts_printed(tmp_path):
+    plot = rawfile.read(case("ideal_r.raw"))[0]
+    frequency = plot["frequency"]
+    holes = [0, 5, 10]
+    inoise, onoise = plot["inoise_spectrum"].copy(), plot["onoise_spectrum"].copy()
+    inoise[holes] = onoise[holes] = float("nan")
+    gain = plot["onoise_spectrum"] / plot["inoise_spectrum"]
+    switch = "onoise.m.xrange.xn1.msky130_fd_pr__nfet_g5v0d10v5"
+    negative = np.zeros_like(frequency)
+    negative[:2] = -1.0
+    changes = {"inoise_spectrum": inoise, "onoise_spectrum": onoise, "gain": gain,
+               switch + ".id": negative, switch + ".1overf": np.zeros_like(frequency)}
     code, figures, _ = run(tmp_path, modified(tmp_path, "ideal_r.raw", changes), "kit_r.raw")
     assert code == 0
     assert figures["in_rms_pa"] == pytest.approx(EXPECTED_PA, rel=0.01)
+    assert figures["dropped_contributions"] == 1
+    assert figures["gain_unchecked_points"] == 3
+    result = subprocess.run([sys.executable, "measure/noise.py"], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27"))
+    assert "1 of 4 noise contributions were negative or nan at 2 band values" in result.stdout
+    assert "at 3 of 20 band points, where onoise/inoise is nan or not positive: 1, 10, 100 Hz" in result.stdout
 
 
 def test_no_contributions_fails(tmp_path):
