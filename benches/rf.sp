@@ -3,8 +3,7 @@ range network alone: Rf, Cf, switch resistance and off-branch leakage
 .csparam vddc = {vdd}
 .csparam vrefc = {vref}
 
-* board.spice's live_rf, which this deck cannot include
-.param live_rf=0.3
+.include $ROOT/benches/live.spice
 .csparam live_rf = {live_rf}
 
 vdd vdds 0 dc {vdd}
