@@ -6,7 +6,9 @@ tia_opamp input-pair devices: gm/Id sweep, slope factor and inversion coefficien
 * follower, for the pair voltages at each pair's own common mode
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-ibias ibias 0 10u
+vsupb vdd_bias 0 {vdd}
+xbias vdd_bias 0 ibias_line bias_tia
+vsense ibias ibias_line 0
 vcm cm 0 {vdd/2}
 rcm cm inp 1k
 cload out 0 5p
@@ -28,6 +30,8 @@ rgp gp sp 1e15
 
 * thermal voltage at the run temperature
 but ut 0 v = 8.617333e-5*(temper + 273.15)
+
+.include $ROOT/benches/opamp_bias.spice
 
 .control
 set num_threads=1
@@ -54,6 +58,11 @@ if abs(v(out) - v(inp)) > 0.02
   set alive = 0
   echo "gmid bench: follower does not follow at vcm 0.5 V"
 end
+let sink = i(vsense)*1e6
+if sink < 5 or sink > 20
+  set alive = 0
+  echo "gmid bench: bias sink $&sink uA outside 5 to 20 uA at vcm 0.5 V"
+end
 let vc = vddc - 0.5
 alter vcm dc = vc
 op
@@ -66,6 +75,11 @@ set vsg_off = "$&x"
 if abs(v(out) - v(inp)) > 0.02
   set alive = 0
   echo "gmid bench: follower does not follow at vcm vdd - 0.5 V"
+end
+let sink = i(vsense)*1e6
+if sink < 5 or sink > 20
+  set alive = 0
+  echo "gmid bench: bias sink $&sink uA outside 5 to 20 uA at vcm vdd - 0.5 V"
 end
 echo "block: vgs_n $vgsb vds_n $vdsb, vsg_p $vsgb vsd_p $vsdb, off pair vgs_n $vgs_off vsg_p $vsg_off"
 destroy all
@@ -197,7 +211,7 @@ if $alive = 1
   echo "i_ratio = $&i_ratio"
   echo "gm_step_pct = $&gm_step_pct"
 else
-  echo "gmid bench: a pair device does not conduct as expected, no figures printed"
+  echo "error: gmid bench: the follower is not alive and biased, or a pair device does not conduct as expected; no figures printed"
 end
 .endc
 .end

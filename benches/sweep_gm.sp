@@ -2,10 +2,12 @@ tia_opamp input-pair gm over common mode in 10 mV steps
 
 .csparam vddc = {vdd}
 
-* supplies and bias
+* supplies, and the bias block on its own supply
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-ibias ibias 0 10u
+vsupb vdd_bias 0 {vdd}
+xbias vdd_bias 0 ibias_line bias_tia
+vsense ibias ibias_line 0
 vmid mid 0 {vdd/2}
 
 * common mode through the command source impedance
@@ -21,6 +23,8 @@ cload out 0 5p
 
 xdut vdd 0 inp inn out ibias tia_opamp
 
+.include $ROOT/benches/opamp_bias.spice
+
 .control
 set num_threads=1
 let fmeas = 200e3
@@ -32,10 +36,20 @@ set alive = 1
 let vmidc = vddc/2
 alter vcm dc = vmidc
 op
-if abs(v(out) - vddc/2) > 0.05
+let outv = v(out)
+let ptailv = v(xdut.ptail)
+let sink = i(vsense)*1e6
+set outv = "$&outv"
+set ptailv = "$&ptailv"
+set sink = "$&sink"
+echo "mid supply: out $outv V, ptail $ptailv V, bias sink $sink uA"
+if abs(outv - vddc/2) > 0.05
   set alive = 0
 end
-if v(xdut.ptail) < vddc/2
+if ptailv < vddc/2
+  set alive = 0
+end
+if sink < 5 or sink > 20
   set alive = 0
 end
 ac lin 1 200k 200k
@@ -79,8 +93,7 @@ if $alive = 1
   echo "gm_max_rel = $rmax"
   echo "gbw_est_mhz = $&gbw_est"
 else
-  echo "dev_pct = 100"
-  echo "gm bench: amplifier not alive at mid supply"
+  echo "error: amplifier not alive at mid supply or bias sink outside 5 to 20 uA, out $outv V, ptail $ptailv V, bias sink $sink uA; no figure"
 end
 .endc
 .end
