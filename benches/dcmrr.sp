@@ -4,7 +4,9 @@ difference amplifier op-amp common-mode rejection over vclamp
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 {vref}
 vclampsrc vclamps 0 {vref} ac 0
-ibias ibiasc 0 10u
+vsupb vdd_bias 0 {vdd}
+xbias vdd_bias 0 ibias_line bias_da
+vsense ibiasc ibias_line 0
 rsupply vdd vddc 1
 rref vrefs vrefc 100
 rclamp vclamps vclampc 1k
@@ -16,6 +18,8 @@ vdiff vtia vclampc dc 0 ac 0
 xdut vddc 0 vtia vclampc vrefc out ibiasc diffamp
 cload out 0 20p
 
+.include $ROOT/benches/opamp_bias.spice
+
 .control
 set num_threads=1
 
@@ -23,11 +27,17 @@ set num_threads=1
 alter vclampsrc dc = vrefv
 op
 let offmv = 1000*(v(out) - v(vrefc))
+let sink = i(vsense)*1e6
 set offset = "$&offmv"
+set sink = "$&sink"
 set alive = 1
 if abs($offset) > 20
   set alive = 0
   echo "dcmrr: output $offset mV off vref at vclamp = vref"
+end
+if $sink < 5 or $sink > 20
+  set alive = 0
+  echo "dcmrr: bias sink $sink uA outside 5 to 20 uA at vclamp = vref"
 end
 
 * with vtia at the vclamp pin and matched resistors out stays at vref, and
@@ -50,8 +60,10 @@ repeat $npoint
   op
   let offmv = 1000*(v(out) - v(vrefc))
   let cmv = v(xdut.inp)
+  let sink = i(vsense)*1e6
   set off = "$&offmv"
   set cm = "$&cmv"
+  set sink = "$&sink"
 
   * common-mode slope
   alter vclampsrc acmag = 1
@@ -69,10 +81,14 @@ repeat $npoint
   set gerr = "$&gerrppm"
 
   * 1000 ppm is a loop gain of 60 dB, far below a live amplifier's
-  echo "point: vclamp $vset V, cm $cm V, out-vref $off mV, gain error $gerr ppm, cmrr $cmrr dB"
+  echo "point: vclamp $vset V, cm $cm V, out-vref $off mV, gain error $gerr ppm, cmrr $cmrr dB, bias sink $sink uA"
   if abs($off) > 20 or $gerr > 1000
     set alive = 0
     echo "dcmrr: amplifier dead or clipped at vclamp $vset V"
+  end
+  if $sink < 5 or $sink > 20
+    set alive = 0
+    echo "dcmrr: bias sink $sink uA outside 5 to 20 uA at vclamp $vset V"
   end
   if $cmrr < $worst
     set worst = $cmrr
@@ -87,7 +103,7 @@ if $alive = 1
   echo "cmrr_worst_vclamp = $worstv"
   echo "cmrr_db = $worst"
 else
-  echo "error: difference amplifier dead or clipped, no cmrr figure"
+  echo "error: difference amplifier dead, clipped or unbiased, no cmrr figure"
 end
 .endc
 .end

@@ -13,9 +13,18 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 
-set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST)] {difference amplifier output noise against sqrt(6 4kTR + 9 en^2)
+# the bench's cell list names diffamp alone, so the bias block comes from
+# its schematic unless signoff's netlist carries it
+set biasnet ""
+if {![regexp -line {^\.subckt\s+bias\s} [slurp $env(SIGNOFF_NETLIST)]]} {
+    set biasnet ".include \"$root/ip/bias.spice\""
+}
+
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BIAS@ $biasnet @ROOT@ $root] {difference amplifier output noise against sqrt(6 4kTR + 9 en^2)
 .include "@HEADER@"
 .include "@NETLIST@"
+@BIAS@
+.include "@ROOT@/benches/opamp_bias.spice"
 
 * klu breaks .noise
 .options sparse
@@ -25,13 +34,16 @@ vsup vdd 0 {vdd}
 vrefs vref 0 {vref}
 vcls vcl 0 {vref}
 vtia vtia 0 {vref} ac 1
-ibias ibias 0 10u
+vsupb vdd_bias 0 {vdd}
+xbias vdd_bias 0 ibias_line bias_da
+vsense ibias ibias_line 0
 xdiff vdd 0 vtia vcl vref out ibias diffamp
 cload out 0 20p
 
 * op-amp alone as a follower at the diffamp's input common mode
 vcmf cmf 0 {2*vref/3} ac 1
-ibiasf ibiasf 0 10u
+xbiasf vdd_bias 0 ibias_linef bias_da
+vsensef ibiasf ibias_linef 0
 xfol vdd 0 cmf outf outf ibiasf diffamp_opamp
 cloadf outf 0 20p
 
@@ -79,6 +91,13 @@ let x = abs(v(xdiff.inp) - v(cmf))
 if x > 0.01
   set alive = 0
   echo "dnoise: follower $&x V away from the diffamp's common mode"
+end
+let sink = i(vsense)*1e6
+let sinkf = i(vsensef)*1e6
+echo "dnoise: bias sinks diffamp $&sink uA, follower $&sinkf uA"
+if sink < 5 or sink > 20 or sinkf < 5 or sinkf > 20
+  set alive = 0
+  echo "dnoise: a bias sink outside 5 to 20 uA"
 end
 
 * each analysis from a reloaded circuit, as the checked op
