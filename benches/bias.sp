@@ -15,14 +15,19 @@ vrngb brngs 0 dc 0
 rrngb brngs brng 1k
 xrange bvdd 0 bin bout brng range_network
 
-* tia_opamp as a follower at the same vclamp, inn on its own probe
+* tia_opamp as a follower at the same vclamp, inn on its own probe, biased
+* from a bias block on its own supply
 vsupt vsupt 0 {vdd}
 rsupt vsupt vddt 1
-ibias ibias 0 10u
+vsupbias vdd_bias 0 {vdd}
+xbias vdd_bias 0 ibias_line bias_tia
+vsense ibias ibias_line 0
 vinp inp 0 dc {vref}
 vinn tout inn dc 0
 ctl tout 0 5p
 xtia vddt 0 inp inn tout ibias tia_opamp
+
+.include $ROOT/benches/opamp_bias.spice
 
 .control
 set num_threads=1
@@ -74,8 +79,13 @@ foreach rsel 0 1
     let itia = vinn#branch
     set itia = "$&itia"
     let hold = abs(v(tout) - $vcl)
+    let sink = i(vsense)*1e6
     if hold > 0.05 or abs($runs / (10e6 - 9e6 * (1 - $rsel)) - 1) > 0.3
       set alive = 0
+    end
+    if sink < 5 or sink > 20
+      set alive = 0
+      echo "bias sink $&sink uA outside 5 to 20 uA at vclamp $vcl"
     end
     let ib = iport + $itia
     echo "rng $rsel vclamp $vcl out $vcl: port $&iport A, unselected branch $&iuns A, inn $itia A"
