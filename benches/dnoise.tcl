@@ -13,17 +13,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 
-# the bench's cell list names diffamp alone, so the bias block comes from
-# its schematic unless signoff's netlist carries it
-set biasnet ""
-if {![regexp -line {^\.subckt\s+bias\s} [slurp $env(SIGNOFF_NETLIST)]]} {
-    set biasnet ".include \"$root/ip/bias.spice\""
-}
-
-set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BIAS@ $biasnet @ROOT@ $root] {difference amplifier output noise against sqrt(6 4kTR + 9 en^2)
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root] {difference amplifier output noise against sqrt(6 4kTR + 9 en^2)
 .include "@HEADER@"
 .include "@NETLIST@"
-@BIAS@
 .include "@ROOT@/benches/opamp_bias.spice"
 
 * klu breaks .noise

@@ -58,7 +58,11 @@ if {!($leak70 > 2*$leak27 && $leak27 > 0)} {
 set tdouble [expr {43.0/(log($leak70/$leak27)/log(2))}]
 
 # gbw and input capacitance, tia_opamp alone
-set log [simulate tia [deck tia.sp]]
+set text [deck tia.sp]
+if {[regsub {\n\.control\n} $text "\n.param mid_only=1\n.control\n" text] != 1} {
+    fail "no control section in the tia deck"
+}
+set log [simulate tia $text]
 set gbw [expr {[figure $log gbw_mhz "tia_opamp"]*1e6}]
 set cin [expr {[figure $log cin_pf "tia_opamp"]*1e-12}]
 

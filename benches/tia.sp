@@ -1,6 +1,10 @@
 tia_opamp follower loop gain, input capacitance, supply current and slope factors
 
 .csparam vddc = {vdd}
+
+* mid_only=1 measures at mid supply alone, for the model bench
+.param mid_only=0
+.csparam midonly = {mid_only}
 .options sparse keepopinfo
 
 * bias blocks, on their own supply so that idd is the follower's alone
@@ -110,20 +114,23 @@ destroy all
 
 * 0.1 V steps, mid supply and the centre
 let npt = floor((vtop - 0.3)/0.1 + 0.5) + 1
-set points = ( )
-let previous = 0
-let k = 0
-repeat $&npt
-  let x = 0.3 + k*0.1
-  foreach extra $&vm $centre
-    let e = $extra
-    if e > previous + 1e-3 and e < x - 1e-3
-      set points = ( $points $extra )
+set points = ( $&vm )
+if midonly < 0.5
+  set points = ( )
+  let previous = 0
+  let k = 0
+  repeat $&npt
+    let x = 0.3 + k*0.1
+    foreach extra $&vm $centre
+      let e = $extra
+      if e > previous + 1e-3 and e < x - 1e-3
+        set points = ( $points $extra )
+      end
     end
+    set points = ( $points $&x )
+    let previous = x
+    let k = k + 1
   end
-  set points = ( $points $&x )
-  let previous = x
-  let k = k + 1
 end
 
 * follower at each point, live check from the first ac's operating point
