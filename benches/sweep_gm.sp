@@ -49,8 +49,9 @@ end
 if ptailv < vddc/2
   set alive = 0
 end
+set biased = 1
 if sink < 5 or sink > 20
-  set alive = 0
+  set biased = 0
 end
 ac lin 1 200k 200k
 let gtmp = mag(v(out))
@@ -87,13 +88,20 @@ if abs($rmax - 1) > abs($rmin - 1)
   let devmax = 100*abs($rmax - 1)
 end
 let gbw_est = $gref*200e3/1e6
-if $alive = 1
+* a bench whose bias block is off gives no figure; an amplifier that is
+* biased but fails at mid supply, as with its tail steered away, fails the row
+if $biased = 0
+  echo "error: bias sink outside 5 to 20 uA, $sink uA; no figure"
+end
+if $biased = 1 and $alive = 0
+  echo "dev_pct = 100"
+  echo "gm bench: amplifier not alive at mid supply, out $outv V, ptail $ptailv V"
+end
+if $biased = 1 and $alive = 1
   echo "dev_pct = $&devmax"
   echo "gm_min_rel = $rmin"
   echo "gm_max_rel = $rmax"
   echo "gbw_est_mhz = $&gbw_est"
-else
-  echo "error: amplifier not alive at mid supply or bias sink outside 5 to 20 uA, out $outv V, ptail $ptailv V, bias sink $sink uA; no figure"
 end
 .endc
 .end
