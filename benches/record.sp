@@ -34,6 +34,9 @@ rleak m vref {rleak}
 
 .nodeset v(m)={vref}
 
+* the record resolves picoamperes, below ngspice's default abstol of 1 pA
+.options abstol=1e-15
+
 .control
 set num_threads=1
 set wr_singlescale

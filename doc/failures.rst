@@ -543,3 +543,14 @@ ff_hot) gives 70.4 deg. signoff appends a row's parameters after the deck,
 so the CI rows were not affected. Every deck now sets its own parameters
 after the board's include (``signoff sim sweeps/loopcheck.toml loopcheck
 --corner ff_hot``, before and after, commit fb3c8e9).
+
+A model record that stopped at 0.8 s
+------------------------------------
+
+``make record`` on the model parameters of the reworked benches stopped the
+record with the leak at 0.806 s with "timestep too small" on the model's
+internal flow node, while the record without the leak ran through. The record
+integrates picoampere currents with ngspice's default abstol of 1 pA. With
+abstol at 1e-15 both records run the whole 2 s; Gear integration also ran
+through, and the tighter tolerance was kept because the record is read at the
+picoampere level.
