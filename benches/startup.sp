@@ -4,19 +4,36 @@ doupatch start-up after a fast and a slow supply ramp
 .param tramp=1u
 .csparam vddc = {vdd}
 .csparam vrefc = {vref}
+.csparam live_out_c = {live_out}
+.csparam live_sink_lo = {live_sink_min}
+.csparam live_sink_hi = {live_sink_max}
+.csparam live_rail = {live_tran_rail}
 
 vsup vsup 0 dc 0 pwl(0 0 {tramp} {vdd})
 vcls vcls 0 {vref}
+
+* settling is read within 1 mV of the final level, which reltol 1e-3 does
+* not resolve (1.65 mV at out)
+.options reltol=1e-6 vntol=1e-10 abstol=1e-16 gmin=1e-15
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* fb10, fb1 and the inner nodes of both chains
+set chain = ( xdut.xrange.fb10 xdut.xrange.fb1 xdut.xrange.r1_1 xdut.xrange.r1_2 xdut.xrange.r1_3 )
+let n = 1
+repeat 39
+  set chain = ( $chain xdut.xrange.r10_$&n )
+  let n = n + 1
+end
+
 set ramp = fast
 set pass = 0
 repeat 2
   if $pass = 0
-    save vdd out @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
+    save vdd out $chain @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
     * steps over 50 ns let one newton iterate put in at volts above vdd, where
     * the res_xhigh_po bodies run away to kilovolts and stay there; 100 ns was
     * not enough at tt on the extracted core
@@ -24,7 +41,7 @@ repeat 2
   else
     alterparam tramp=1m
     reset
-    save vdd out @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
+    save vdd out $chain @m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id]
     tran 1u 1.65m 0 100n
   end
   wrdata startup_{$ramp}.txt v(vdd) v(out)
@@ -35,7 +52,16 @@ repeat 2
   let isu = abs(@m.xdut.xbias.xmsu.msky130_fd_pr__nfet_g5v0d10v5[id][last])
   let itia = @m.xdut.xbias.xmsink_tia.msky130_fd_pr__nfet_g5v0d10v5[id][last]
   let ida = @m.xdut.xbias.xmsink_da.msky130_fd_pr__nfet_g5v0d10v5[id][last]
-  let alive = abs(outend - vrefc) lt 0.05 and itia gt 5e-6 and itia lt 20e-6 and ida gt 5e-6 and ida lt 20e-6 and isu lt 0.01*itia
+  let alive = abs(outend - vrefc) lt live_out_c and itia gt live_sink_lo and itia lt live_sink_hi and ida gt live_sink_lo and ida lt live_sink_hi and isu lt 0.01*itia
+
+  * every chain node within live_tran_rail of the rails over the whole run
+  let lowest = 0
+  let highest = 0
+  foreach node $chain
+    let lowest = min(lowest, vecmin(v($node)))
+    let highest = max(highest, vecmax(v($node)))
+  end
+  let chain_ok = lowest gt -live_rail and highest lt vddc + live_rail
 
   * settling from vdd at 90 percent to out within 1 mV of its end value
   let vth = 0.9*vddc
@@ -46,10 +72,11 @@ repeat 2
   if settle_us < 0
     let settle_us = 0
   end
-  if alive
+  echo "$ramp ramp: out $&outend V, itia $&itia A, ida $&ida A, istartup $&isu A, chain nodes from $&lowest V to $&highest V"
+  if alive and chain_ok
     echo "settle_us = $&settle_us"
   else
-    echo "error: $ramp ramp ends dead, out $&outend itia $&itia ida $&ida istartup $&isu"
+    echo "error: $ramp ramp ends dead or with a false chain state, out $&outend itia $&itia ida $&ida istartup $&isu, chain nodes from $&lowest V to $&highest V"
   end
   set ramp = slow
   set pass = 1
