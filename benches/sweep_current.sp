@@ -16,10 +16,17 @@ iin 0 in dc 0 ac 0 pwl(0 0 100u 0 4100u {iend})
 * range network started at the command
 .param vhold={vclamp}
 
+* in and out are read to 1 mV, below what reltol 1e-3 resolves (1.65 mV)
+.options reltol=1e-6 vntol=1e-10 abstol=1e-16 gmin=1e-15
+
 .control
 set num_threads=1
 
-optran 0 1 1 100n 1m 0
+* at these tolerances direct methods land on false points, so every
+* operating point is a power-on transient with the sources ramped over
+* 100 us; reset restores gmin and source stepping, so each reset is followed
+* by this line again
+optran 0 0 0 1u 400u 100u
 
 let rfnom = 10e6
 if rngc > 0.5
@@ -52,6 +59,7 @@ repeat 2
   let iendv = $side*1.2*room/(0.85*rfnom)
   alterparam iend = $&iendv
   reset
+  optran 0 0 0 1u 400u 100u
   if rngc > 0.5
     alter vrngs dc = vddc
   end
