@@ -76,7 +76,7 @@ repeat 2
   if alive and chain_ok
     echo "settle_us = $&settle_us"
   else
-    echo "error: $ramp ramp ends dead or with a false chain state, out - vref $&outend itia $&itia ida $&ida istartup $&isu, chain nodes from $&lowest V to $&highest V"
+    echo "error: $ramp ramp ends dead, or a chain node left the rails during the run, out - vref $&outend itia $&itia ida $&ida istartup $&isu, chain nodes from $&lowest V to $&highest V"
   end
   set ramp = slow
   set pass = 1

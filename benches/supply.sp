@@ -50,7 +50,7 @@ echo "out - vref $&outend V, itia $&itia A, ida $&ida A, istartup $&isu A, chain
 if alive and chain_ok
   echo "idd_ua = $&idd_ua"
 else
-  echo "error: channel dead or with a false chain state, out - vref $&outend itia $&itia ida $&ida istartup $&isu, chain nodes from $&lowest V to $&highest V"
+  echo "error: channel dead at the end, or a chain node left the rails during the run, out - vref $&outend itia $&itia ida $&ida istartup $&isu, chain nodes from $&lowest V to $&highest V"
 end
 .endc
 .end
