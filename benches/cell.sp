@@ -55,14 +55,16 @@ if abs($hold) > live_hold_v or abs($zlow - 10e6) > live_rf_c*10e6
 end
 
 * the membrane (about 220 us) starts about 1 V off after power-on, so the
-* transients start from 3 ms of it, and out must be flat before the step
+* transients start from 3 ms of it, and out must be flat before the step.
+* Each record runs 3 ms past the step: with 1.2 ms the fitted steady current
+* read 0.2 pA above an operating point at the stepped command, 0.04 pA now
 optran 0 0 0 1u 3m 100u
 alter rser resistance = 10meg
 set record = noleak
 repeat 2
   if $live = 1
     save out vref vcl in
-    tran 1u 1.25m
+    tran 1u 3.05m
     let last = length(time) - 1
     let tauf = $tlag
     let y = v(out) - v(vref)
