@@ -1,4 +1,4 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_loop --corner ss_cold -j 7, on f2dc2bb-dirty, exit 0 after 56 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_loop --corner ss_cold -j 3, on 97cf7f7, exit 0 after 128 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_loop --corner tt -j 7, on 6ef812e, exit 0 after 61 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_loop --corner tt -j 3, on 97cf7f7, exit 0 after 117 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_noise --corner tt -j 3, on 2e90c51-dirty, exit 1 after 26 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_noise --corner tt -j 3, on 97cf7f7, exit 1 after 27 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
