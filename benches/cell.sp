@@ -54,7 +54,7 @@ if abs($hold) > live_hold_v or abs($zlow - 10e6) > live_rf_c*10e6
   echo "error: 10 Mohm range not live for the lag, transimpedance $zlow ohm at 100 Hz, in - vclamp $hold V"
 end
 
-* the membrane (about 220 us) starts about 1 V off after power-on, so the
+* power-on leaves the membrane (about 220 us) some 30 mV off, so the
 * transients start from 3 ms of it, and out must be flat before the step.
 * Each record runs 3 ms past the step: with 1.2 ms the fitted steady current
 * read 0.2 pA above an operating point at the stepped command, 0.04 pA now
