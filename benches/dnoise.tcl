@@ -13,10 +13,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 
-set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root] {difference amplifier output noise against sqrt(6 4kTR + 9 en^2)
+set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @BIAS@ [inline $root/benches/opamp_bias.spice]] {difference amplifier output noise against sqrt(6 4kTR + 9 en^2)
 .include "@HEADER@"
 .include "@NETLIST@"
-.include "@ROOT@/benches/opamp_bias.spice"
+@BIAS@
 
 * klu breaks .noise
 .options sparse

@@ -1,5 +1,8 @@
 * a bias block for one op-amp; the sink it does not hand out runs into a
 * pfet diode, as an op-amp's bias pin would take it
+* where a configuration lists bias as a cell, signoff's copy replaces this
+* schematic; where it does not (tia_opamp's own), this one is simulated
+.include $ROOT/ip/bias.spice
 
 * ibias_tia sink
 .subckt bias_tia vdd vss ibias

@@ -347,3 +347,148 @@ shown once on a broken copy, which now prints an error and no figure.
        at the hold potential (benches/chain.spice,
        benches/chain_channel.spice).
      - Mended. Dynamic gmin stepping now comes first in every channel deck; it converges at vclamp 0.3 V in about 4 s, where source stepping failed and the fallback took 35 to 90 s. In R5 every loop point and every model bench command reads a live figure at every corner, and the spec check took 573 s against 1443 s on the tree before the change.
+
+Fourth reading
+--------------
+
+The channel was measured once more against its own benches after the
+clamp-accuracy repair, hunting for figures that rest on something other than
+the circuit as it runs. Statuses come from R8 (see the README), ``bash
+.ci/run`` on a fresh clone with an empty HOME, and from the one-off runs they
+name. DR32 to DR34 belong to the next revisions of tia_opamp and to the
+compensation modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR28
+     - ngspice accepts a solution once each node moves less than reltol
+       |v| + vntol, 1.65 mV at 1.65 V, which is 165 pA on 10 Mohm. At tt an
+       operating point at vclamp = vref gave out - vref = -0.10 mV, one
+       reached from vref + 10 mV gave -1.33 mV, and a transient from
+       power-on settled at -1.33 mV.
+     - voids picoampere readings of operating points and transients
+     - Every operating point or transient whose figure rests on less than
+       10 uV at ``out`` or across Rf runs at reltol 1e-6, vntol 1e-10,
+       abstol 1e-16 and gmin 1e-15, its operating point taken from a
+       power-on transient with the sources ramped (offset, cell, startup,
+       biasloop, sweep_current, sweep_overload), or takes its figure from
+       an ac analysis at a converged point (feedthrough, clamp sweep).
+     - @DR28@
+   * - DR29
+     - The block benches fed their op-amps an ideal 10 uA, where the bias
+       block sinks 7.38 uA at ss_cold and 15.0 uA at ff_hot. With 15 uA
+       tia_opamp's follower margin into 5 pF is 54.2 deg, where the bench
+       printed 63.75 deg.
+     - voids the op-amp block rows
+     - Every block bench (tia, gm, sweep_gm, gmid, handover, dcmrr, dloop,
+       dnoise and the follower of the bias bench) gives each op-amp copy
+       its own instance of the bias block at the same corner, with the
+       other sink into a pfet diode as an op-amp's bias pin takes it, and
+       refuses a figure when a sink lies outside 5 to 20 uA.
+     - Run in R8. tia_follower_margin fails at ff_hot, 54.16 deg at a common mode of 3.3 V against 60 deg (64.78 and 68.82 deg at tt and ss_cold), and stands on the pending list for the tia_opamp revision with a flatter bias. With the same bench fed an ideal 10 uA it reads 63.75 deg (copy of the bench, ``signoff sim signoff/doupatch.toml tia --corner ff_hot``, run once). The locked rows hold: gm_flatness 8.38 % at worst (ff_hot, 4.18 % before), diffamp_margin 61.9 deg (ff_hot, 67.0 deg before). tia_gbw reads 15.97 MHz at ss_cold (1.2 V), 0.97 MHz above its limit; handover_done 63.9 mV at ss_cold (28.0 before); diffamp_cmrr 90.6 dB at ff_hot (96.3 before); diffamp_noise 0.21 % at worst. A copy with an extra 15 uA forced into the follower's bias line printed ``error: bias sink outside 5 to 20 uA`` and no figure; a copy without the bias core's resistor printed ``error: bias dead`` and the sink error and no figure. No copy was found in which the bias block starts dead by itself at the operating point: without its start-up transistor, and with its core started at zero current, it still reached 10.0 uA.
+   * - DR30
+     - The tia bench took the lowest GBW from three common-mode points and
+       missed the pairs' handover, where GBW dips.
+     - overstates tia_gbw_hot
+     - The tia bench sweeps the common mode from 0.3 V to vdd - 0.3 V in
+       0.1 V steps with mid supply and the handover's centre added, the
+       centre found in the deck from a replica of the switch mirror (shared
+       with the handover bench).
+     - Run in R8. With an ideal 10 uA at ff_hot the sweep finds 20.60 MHz at 1.2 V and 1.3 V against 20.825 MHz from three points (copy of the bench, run once). With the bias block's current tia_gbw_hot reads 30.29 MHz at ff_hot and tia_gbw 15.97 MHz at ss_cold, both at points the three-point bench did not visit.
+   * - DR31
+     - The feedthrough bench read the slope of ``out`` against ground, so
+       most of its window figure was the bench's 100 ohm vref source
+       carrying the difference amplifier's vref current.
+     - misplaces the feedthrough figure
+     - Every bench that reads the output reads out - vref at the pins
+       (feedthrough, clamp sweep, ac, psrr, noise, offset, cell, startup,
+       supply, ratio, linearity, sweep_current, sweep_overload). The clamp
+       sweep prints the vref pin's current at each point for the datasheet.
+     - Run in R8. feedthrough_window reads 0.017, 0.126 and 0.016 pA at tt, ss_cold and ff_hot (0.157, 0.134 and 0.205 pA read against ground in R5), feedthrough_range 0.427, 0.334 and 0.779 pA (0.261, 0.185 and 0.591 pA), because the vref term had hidden part of the TIA's step in the handover. With the bench's vref source at 1 kohm and no circuit change the old bench failed feedthrough_window at 1.646 pA and the new one reads 0.01656 pA, against 0.01655 pA with 100 ohm (copies, ``signoff sim ... feedthrough --corner tt``, run once each). The vref pin current falls by 1.66 uA per volt of command at tt (sweep_clamp).
+   * - DR32
+     - Supply ripple reaches ``in`` through the NMOS pair's gate-drain
+       capacitance.
+     - blocks supply_rejection
+     - Cascodes on the NMOS pair's drains, in the next tia_opamp revision.
+     - Open. supply_rejection stands on the pending list (R8 reads 3.31, 3.85 and 2.94 pA/mV).
+   * - DR33
+     - The cascode costs 3 to 6 deg of follower margin, and the signed-off
+       phase margin rests on the excess bias current at ff_hot.
+     - blocks the tia_opamp revision
+     - Floors instead of today's margins, a flatter bias current, and
+       output-stage current if needed.
+     - Open, with the tia_opamp revision.
+   * - DR34
+     - cpcomp's injection capacitor loads ``in`` with every code low.
+     - breaks the loop rows with the compensation off
+     - The loop rows are held with the capacitor in place.
+     - Open, with the modes.
+
+The same reading mended the benches below. Each was shown once with a
+broken copy, outside the project, which the old bench passed and the new one
+refuses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Broken copy, status
+   * - BF5
+     - The range network bench divided the switch leakage by an Rf it never
+       bounded.
+     - degrades switch_leak and the model's leakage
+     - Both Rf values must lie within 30 % of nominal before any figure.
+     - Mended. A copy with one 10 Mohm unit cut read rf10 at 2.5e14 Mohm and met switch_leak at 0.308 pA with the old bench; the new one printed ``error: rf10 2.49046E+20 ohm ... no figures printed``. With the chain shorted by 1 kohm the old bench met switch_leak again and the new one refused (``signoff sim ... rf --corner tt --schematic``, run once each).
+   * - BF6
+     - The start-up, supply and closed-loop bias benches judged life from
+       ``out``, the bias sinks and ``in`` only, so a kilovolt state inside a
+       resistor chain passed, and the bias bench's transient fallback held
+       the supply at its final value.
+     - degrades startup, supply_current and input_bias_loop
+     - Every node of both chains, with fb10 and fb1, within 0.5 V of the
+       rails over each transient, and between them at the bias bench's
+       operating point, whose power-on fallback ramps the sources.
+     - @BF6@
+   * - BF7
+     - The cell bench took the fit's lag from an ac analysis with no
+       transimpedance or hold check.
+     - degrades cell_cm and cell_cm_typ
+     - The lag is taken only when the 10 Mohm range reads within 30 % at low
+       frequency and ``in`` holds the vclamp pin within 5 mV.
+     - @BF7@
+   * - BF8
+     - The noise measurement counted a nan or negative leaf as zero and
+       skipped the gain check wherever the total was nan, so a file whose
+       gain could be checked nowhere passed.
+     - degrades noise and noise_typ
+     - The measurement fails when the gain check runs at no point of the
+       band, and prints the count of dropped leaves and the band points it
+       could not check.
+     - Mended. Two new tests (a file whose onoise and inoise are nan at every band point, and the printed counts) fail on the old measurement and pass on the new one (``python3 -m pytest -q tests``).
+   * - BF9
+     - The feedthrough bench checked fb10 and fb1 but no inner chain node,
+       and the 10 pF loop sweep and the loop check lacked the loop bench's
+       live check.
+     - degrades feedthrough_window, feedthrough_range and the loop records
+     - Each checks ``in`` against the vclamp pin and every chain node
+       between the rails at each point's operating point, with the
+       thresholds that every channel bench now takes from one file.
+     - Mended. A feedthrough copy with a 5 V source inserted in the 10 Mohm chain (r10_20 to r10_29 5 V high, fb10 and fb1 normal) passed the old bench at 0.157 pA and made the new one print ``error: loop not holding ... chain nodes from 1.64734 V to 6.64734 V``. A loop sweep copy with one PMOS pair device at a tenth of its width held ``in`` 149 mV off the vclamp pin at 0.3 V; the old sweep printed 89.5 deg and the new one an error (``signoff sim sweeps/sweep.toml sweep_loop --corner tt --schematic``, one point, run once each).
+
+Readability of the benches was mended at the same time: one board file
+(benches/board.spice) and one chain list serve every channel deck, the three
+loop decks share one open-loop copy of the channel that ``make unit`` compares
+line for line with ip/doupatch.spice, the thresholds of the live checks stand
+once in benches/live.spice with their reasons, and the tia bench names its
+op-amp copies for what they measure.
