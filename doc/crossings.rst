@@ -5,8 +5,12 @@ Each block's shortest bench runs once at the corners where transistors,
 passives, supply and temperature part ways, outside CI. The configuration is
 sweeps/crossings.toml, run by ``make crossings``, and it holds the channel's own
 limits at every crossing. The figures below come from ``make crossings`` on
-the tree of commit 1dfda9c, whose verdict was SIGNOFF PASS with 8 of 8 rows met
-(176 s on 8 cores).
+the tree of commit 97cf7f7, whose verdict was SIGNOFF FAIL with 7 of 8 rows
+met (446 s for the spec check on 8 cores, shared with other runs): the
+follower margin of tia_opamp misses its 60 deg at the three fast crossings,
+as it does at ff_hot in CI. Later commits change no bench or block that the
+crossings run. Every block bench now biases its op-amp from the bias block at
+the crossing, as in CI.
 
 tia_opamp is simulated from its extracted layout, and bias, diffamp and
 range_network from their schematics. The range network is a copy of its
@@ -71,7 +75,8 @@ Results
 -------
 
 Phase margin is the lowest of the 36 points (both ranges, 4 and 10 pF, nine
-vclamp values).
+vclamp values); the tia GBW and follower margin are the lowest over the
+common mode in 0.1 V steps with the handover's centre.
 
 .. list-table::
    :header-rows: 1
@@ -89,63 +94,63 @@ vclamp values).
    * - slow
      - 11.50
      - 27.99
-     - 279.9
-     - 72.0
-     - 21.08
-     - 67.6
-     - 73.0
+     - 277.1
+     - 71.6
+     - 15.97
+     - 68.8
+     - 76.5
      - 7.38
      - 0.003
    * - fast_low_supply
      - 8.50
-     - 48.16
-     - 514.2
-     - 69.0
-     - 20.37
-     - 64.2
-     - 62.9
+     - 48.22
+     - 509.2
+     - 68.0
+     - 29.67
+     - 54.4
+     - 62.2
      - 14.69
      - 0.389
    * - slow_mos_low_rc_hot
      - 8.50
-     - 48.10
-     - 507.6
-     - 69.7
-     - 20.60
-     - 65.4
-     - 63.0
+     - 48.18
+     - 505.0
+     - 68.9
+     - 30.76
+     - 55.8
+     - 62.6
      - 15.28
-     - 0.258
+     - 0.259
    * - fast_mos_high_rc_cold
      - 11.50
-     - 27.99
-     - 280.0
-     - 71.8
-     - 21.10
-     - 65.7
-     - 72.7
+     - 28.00
+     - 278.3
+     - 71.5
+     - 15.74
+     - 70.3
+     - 75.9
      - 7.38
      - 0.004
    * - slow_rf_tc
      - 12.27
      - 26.37
-     - 260.8
-     - 73.0
-     - 21.08
-     - 67.6
-     - 73.0
+     - 258.4
+     - 72.5
+     - 15.97
+     - 68.8
+     - 76.5
      - 7.38
      - 0.002
    * - fast_rf_tc
      - 7.66
      - 53.17
-     - 584.0
-     - 66.8
-     - 20.59
-     - 62.9
-     - 62.6
+     - 570.9
+     - 66.7
+     - 30.29
+     - 54.2
+     - 61.9
      - 15.00
-     - 0.395
+     - 0.396
    * - limit
      -
      - at least 20
@@ -157,9 +162,12 @@ vclamp values).
      - 5 to 20
      - at most 1
 
-No block stopped working and no row was missed at a crossing, so no crossing
-became a row of its own. With the drawn Cf, bw_10m at slow_rf_tc is estimated
-at 24.8 kHz (26.37 kHz scaled by 0.505/0.537), above its limit. The lowest
-margin is the follower margin of tia_opamp at fast_rf_tc, 2.9 deg above its
-limit; it is the same figure as at ff_hot in CI, because the coefficient moves
-only Rf.
+No block stopped working at a crossing. tia_opamp's follower margin misses
+its 60 deg at fast_low_supply (54.4 deg), slow_mos_low_rc_hot (55.8 deg) and
+fast_rf_tc (54.2 deg), where the bias block gives it 14.7 to 15.3 uA; it is
+the same miss as tia_follower_margin at ff_hot in CI and stands on the
+pending list for the next revision of tia_opamp and the bias block, so no
+row of its own was added. tia_gbw is lowest at fast_mos_high_rc_cold
+(15.74 MHz), where the MIM Miller capacitors are high and the bias block
+gives 7.4 uA. With the drawn Cf, bw_10m at slow_rf_tc is estimated at
+24.8 kHz (26.37 kHz scaled by 0.505/0.537), above its limit.

@@ -672,6 +672,43 @@ potential must be exact. These figures come from the clamp sweep of the
 same ``make sweep``; they equal those of the previous circuit to the last
 digit shown, because the difference amplifier's resistors set them.
 
+vref pin current
+~~~~~~~~~~~~~~~~
+
+The vref pin feeds the difference amplifier's R4 and R6 network, so it draws
+(vref - inp)/R4 with inp = (vclamp + vref)/3, which falls as the command
+rises. The clamp sweep reads it through the bench's 100 ohm source at each
+point (``make sweep`` on commit 97cf7f7, doc/sweeps/sweep_clamp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vclamp
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.3 V
+     - 5.00 uA
+     - 4.03 uA
+     - 6.25 uA
+   * - vdd - 0.3 V
+     - 0.51 uA
+     - 0.46 uA
+     - 0.59 uA
+   * - slope
+     - -1.66 uA/V
+     - -1.49 uA/V
+     - -1.89 uA/V
+
+The channel's own output is read against its vref pin, so a source
+impedance on vref does not enter out - vref. Where channels share vref and
+the outputs are read against a reference taken before vref's source
+impedance Rs, a 10 mV command step on one channel moves every other reading
+by 10 mV times the slope times Rs, over Rf: 17 nA times Rs at tt, which is
+0.17 pA on 10 Mohm for Rs = 100 ohm. For at most 0.1 pA a stepping channel
+at ff_hot, Rs must stay under 50 ohm divided by the number of channels that
+step together.
+
 Input bias
 ----------
 
@@ -884,9 +921,20 @@ adds the four cells and no space for wiring between them.
 Misses and open items
 ---------------------
 
-No row of the specification is missed in R5. One row of the project's own is
-missed and stands on the pending list, with the parts not built yet:
+No row of the specification is missed in R9. Two rows of the project's own
+are missed and stand on the pending list, with the parts not built yet:
 
+* tia_follower_margin: tia_opamp as a follower into 5 pF keeps 54.2 deg at
+  ff_hot and a common mode of 3.3 V against 60 deg (64.8 deg at tt, 68.8 deg
+  at ss_cold). The tia bench now biases tia_opamp from the bias block, which
+  sinks 15.0 uA at ff_hot where the bench used to feed an ideal 10 uA
+  (63.8 deg). The extra current raises the follower's crossover from about
+  21 MHz to 30 MHz, towards the op-amp's second pole, and tia_gbw at ss_cold
+  keeps only 0.97 MHz at 7.4 uA, so no Miller capacitance serves both
+  corners with the bias block's 2 to 1 spread. The repair is a flatter bias
+  current, in the next revision of tia_opamp and the bias block. The
+  channel's own loop keeps 70.5 deg at ff_hot, because its feedback network
+  sets a lower crossover.
 * supply_rejection: supply ripple reads as 2.9 to 3.8 pA per mV at 5 kHz on
   the 10 Mohm range against 1 pA/mV (see Supply rejection). Four attempts
   are recorded, each run once at the corners named, outside CI. The
@@ -907,15 +955,10 @@ missed and stands on the pending list, with the parts not built yet:
 The items below are not misses of a row, but limits of what was built, run
 or modelled.
 
-* tia_opamp's own rows keep thin margins at ff_hot: GBW 20.82 MHz against
-  20 MHz (tia_gbw_hot) and a follower margin into 5 pF of 63.8 deg against
-  60 deg at vcm = vdd - 0.3 V, up from 20.59 MHz and 62.9 deg. On the
-  schematic at ff_hot a 25 % larger idle current in the output stage
-  bought 1.0 deg for 24 uA of supply current, and a 10 % smaller Miller
-  capacitance 2.5 MHz of GBW for 4 deg of margin, so neither went in. The
-  channel's own loop keeps 70.5 deg at the same corner.
-* The handover completes 28 mV below vref - 0.2 V at ss_cold
-  (handover_done), the corner that sets the switch reference.
+* tia_gbw keeps 0.97 MHz at ss_cold (15.97 MHz at a common mode of 1.2 V,
+  in the pairs' handover) with the bias block's 7.4 uA.
+* The crossings (make crossings, doc/crossings.rst) miss
+  tia_follower_margin at the three fast crossings, as CI does at ff_hot.
 * bias and diffamp are not drawn, as the specification asks only for
   tia_opamp and range_network, so their area and the channel's are
   estimates, and the channel benches simulate them from their schematics.
@@ -925,17 +968,18 @@ or modelled.
   1/f fit departs from the channel's spectrum by up to 17 % at single
   frequencies (7 % rms over the band). a0 is fixed at 1e5, not taken from a
   block run.
-* The crossings (make crossings, doc/crossings.rst) ran on the circuit
-  before this revision's changes to tia_opamp and the difference amplifier
-  and were not rerun.
-* The long record (make record) ran on commit 855df81, before this
-  revision's circuit changes, and was not rerun. It synthesises 1/f noise
-  from 0.3 Hz up, so noise below about 0.3 Hz is missing from it.
+* The long record (make record) synthesises 1/f noise from 0.3 Hz up, so
+  noise below about 0.3 Hz is missing from it.
+* The noise sweep fails at vclamp 0.3 V at every corner (a sqrt error of the
+  noisy resistor body on a Newton iterate, or an operating point from the
+  transient fallback), so the noise at 0.3 V is not known.
 * The kit's models carry no gate leakage, so the input bias figures hold
   junction and channel leakage alone.
-* signoff notes that the biasloop bench's operating points came from
-  ngspice's transient fallback. That bench uses it on purpose, 1 ms from
-  power-on at gmin 1e-15, past the longest start-up of 108 us.
+* signoff notes that the offset, cell and biasloop benches took operating
+  points from ngspice's transient fallback. They do so on purpose: at the
+  tolerances that resolve picoamperes, direct methods land on false points,
+  so their operating points come from a power-on transient with the sources
+  ramped, at gmin 1e-15.
 
 Curves
 ------

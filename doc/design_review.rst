@@ -353,7 +353,7 @@ Fourth reading
 
 The channel was measured once more against its own benches after the
 clamp-accuracy repair, hunting for figures that rest on something other than
-the circuit as it runs. Statuses come from R8 (see the README), ``bash
+the circuit as it runs. Statuses come from R9 (see the README), ``bash
 .ci/run`` on a fresh clone with an empty HOME, and from the one-off runs they
 name. DR32 to DR34 belong to the next revisions of tia_opamp and to the
 compensation modes.
@@ -380,7 +380,7 @@ compensation modes.
        power-on transient with the sources ramped (offset, cell, startup,
        biasloop, sweep_current, sweep_overload), or takes its figure from
        an ac analysis at a converged point (feedthrough, clamp sweep).
-     - @DR28@
+     - Run in R9. In the offset bench the operating point reached back from vref + 10 mV sat 279 uV from the direct one at default tolerances (0.178 against -0.101 mV); at the resolving tolerances the two agree within 0.034 uV, and the bench refuses a figure when they differ by 10 uV (a copy whose power-on point was cut at 40 us printed ``error: no resolved operating point`` and no figure). offset_systematic reads -0.101, -0.059 and -0.202 mV. In the cell bench the steady current of the fit agrees with operating points at the stepped command within 0.04 pA (9.897 against 9.862 pA without the leak, 98.831 against 98.792 pA with it) once each record runs 3 ms past the step; with the old 1.25 ms it read 0.2 pA high, which is what moved the fitted Rm (977 to 997 Mohm at tt, 800 to 856 Mohm at ss_cold), while Cm moved by 0.04 pF at most. Ten times tighter tolerances (reltol 1e-7) moved offset, cell, startup and the overload sweep by nothing at the printed digits, biasloop by 0.0001 pA against its 4.8 pA margin, and sweep_current's usable current at 10 Mohm and 0.3 V by 0.8 %, a figure with no limit whose ``in`` moves unevenly once tia_out clips (copies, ``signoff sim`` at tt, run once each). supply, ratio and linearity keep their tolerances, because ten times tighter ones moved their figures by nothing.
    * - DR29
      - The block benches fed their op-amps an ideal 10 uA, where the bias
        block sinks 7.38 uA at ss_cold and 15.0 uA at ff_hot. With 15 uA
@@ -392,7 +392,7 @@ compensation modes.
        its own instance of the bias block at the same corner, with the
        other sink into a pfet diode as an op-amp's bias pin takes it, and
        refuses a figure when a sink lies outside 5 to 20 uA.
-     - Run in R8. tia_follower_margin fails at ff_hot, 54.16 deg at a common mode of 3.3 V against 60 deg (64.78 and 68.82 deg at tt and ss_cold), and stands on the pending list for the tia_opamp revision with a flatter bias. With the same bench fed an ideal 10 uA it reads 63.75 deg (copy of the bench, ``signoff sim signoff/doupatch.toml tia --corner ff_hot``, run once). The locked rows hold: gm_flatness 8.38 % at worst (ff_hot, 4.18 % before), diffamp_margin 61.9 deg (ff_hot, 67.0 deg before). tia_gbw reads 15.97 MHz at ss_cold (1.2 V), 0.97 MHz above its limit; handover_done 63.9 mV at ss_cold (28.0 before); diffamp_cmrr 90.6 dB at ff_hot (96.3 before); diffamp_noise 0.21 % at worst. A copy with an extra 15 uA forced into the follower's bias line printed ``error: bias sink outside 5 to 20 uA`` and no figure; a copy without the bias core's resistor printed ``error: bias dead`` and the sink error and no figure. No copy was found in which the bias block starts dead by itself at the operating point: without its start-up transistor, and with its core started at zero current, it still reached 10.0 uA.
+     - Run in R9. tia_follower_margin fails at ff_hot, 54.16 deg at a common mode of 3.3 V against 60 deg (64.78 and 68.82 deg at tt and ss_cold), and stands on the pending list for the tia_opamp revision with a flatter bias. With the same bench fed an ideal 10 uA it reads 63.75 deg (copy of the bench, ``signoff sim signoff/doupatch.toml tia --corner ff_hot``, run once). The locked rows hold: gm_flatness 8.38 % at worst (ff_hot, 4.18 % before), diffamp_margin 61.9 deg (ff_hot, 67.0 deg before). tia_gbw reads 15.97 MHz at ss_cold (1.2 V), 0.97 MHz above its limit; handover_done 63.9 mV at ss_cold (28.0 before); diffamp_cmrr 90.6 dB at ff_hot (96.3 before); diffamp_noise 0.21 % at worst. A copy with an extra 15 uA forced into the follower's bias line printed ``error: bias sink outside 5 to 20 uA`` and no figure; a copy without the bias core's resistor printed ``error: bias dead`` and the sink error and no figure. No copy was found in which the bias block starts dead by itself at the operating point: without its start-up transistor, and with its core started at zero current, it still reached 10.0 uA.
    * - DR30
      - The tia bench took the lowest GBW from three common-mode points and
        missed the pairs' handover, where GBW dips.
@@ -401,7 +401,7 @@ compensation modes.
        0.1 V steps with mid supply and the handover's centre added, the
        centre found in the deck from a replica of the switch mirror (shared
        with the handover bench).
-     - Run in R8. With an ideal 10 uA at ff_hot the sweep finds 20.60 MHz at 1.2 V and 1.3 V against 20.825 MHz from three points (copy of the bench, run once). With the bias block's current tia_gbw_hot reads 30.29 MHz at ff_hot and tia_gbw 15.97 MHz at ss_cold, both at points the three-point bench did not visit.
+     - Run in R9. With an ideal 10 uA at ff_hot the sweep finds 20.60 MHz at 1.2 V and 1.3 V against 20.825 MHz from three points (copy of the bench, run once). With the bias block's current tia_gbw_hot reads 30.29 MHz at ff_hot and tia_gbw 15.97 MHz at ss_cold, both at points the three-point bench did not visit.
    * - DR31
      - The feedthrough bench read the slope of ``out`` against ground, so
        most of its window figure was the bench's 100 ohm vref source
@@ -411,13 +411,13 @@ compensation modes.
        (feedthrough, clamp sweep, ac, psrr, noise, offset, cell, startup,
        supply, ratio, linearity, sweep_current, sweep_overload). The clamp
        sweep prints the vref pin's current at each point for the datasheet.
-     - Run in R8. feedthrough_window reads 0.017, 0.126 and 0.016 pA at tt, ss_cold and ff_hot (0.157, 0.134 and 0.205 pA read against ground in R5), feedthrough_range 0.427, 0.334 and 0.779 pA (0.261, 0.185 and 0.591 pA), because the vref term had hidden part of the TIA's step in the handover. With the bench's vref source at 1 kohm and no circuit change the old bench failed feedthrough_window at 1.646 pA and the new one reads 0.01656 pA, against 0.01655 pA with 100 ohm (copies, ``signoff sim ... feedthrough --corner tt``, run once each). The vref pin current falls by 1.66 uA per volt of command at tt (sweep_clamp).
+     - Run in R9. feedthrough_window reads 0.017, 0.126 and 0.016 pA at tt, ss_cold and ff_hot (0.157, 0.134 and 0.205 pA read against ground in R5), feedthrough_range 0.427, 0.334 and 0.779 pA (0.261, 0.185 and 0.591 pA), because the vref term had hidden part of the TIA's step in the handover. With the bench's vref source at 1 kohm and no circuit change the old bench failed feedthrough_window at 1.646 pA and the new one reads 0.01656 pA, against 0.01655 pA with 100 ohm (copies, ``signoff sim ... feedthrough --corner tt``, run once each). The vref pin current falls by 1.66 uA per volt of command at tt (sweep_clamp).
    * - DR32
      - Supply ripple reaches ``in`` through the NMOS pair's gate-drain
        capacitance.
      - blocks supply_rejection
      - Cascodes on the NMOS pair's drains, in the next tia_opamp revision.
-     - Open. supply_rejection stands on the pending list (R8 reads 3.31, 3.85 and 2.94 pA/mV).
+     - Open. supply_rejection stands on the pending list (R9 reads 3.31, 3.85 and 2.94 pA/mV).
    * - DR33
      - The cascode costs 3 to 6 deg of follower margin, and the signed-off
        phase margin rests on the excess bias current at ff_hot.
@@ -459,14 +459,14 @@ refuses.
      - Every node of both chains, with fb10 and fb1, within 0.5 V of the
        rails over each transient, and between them at the bias bench's
        operating point, whose power-on fallback ramps the sources.
-     - @BF6@
+     - Mended. No lasting kilovolt chain state could be made that the old benches passed: a chain node started at 1 kV ran away to 1e8 V and took ``out`` with it, which the old checks caught too, and the bias bench's operating point either found the true point or did not converge. An excursion that recovers could be made: a copy with r1_2 started at 100 V passed the old supply bench at 649.058 uA and the old start-up bench at 135.97 us (64.7 us healthy), and the new ones printed ``error: ... chain nodes from 0 V to 100 V`` and no figure (``signoff sim ... --corner tt``, run once each). The bias bench's fallback ramps the sources over 100 us with optran's own ramp, because a pwl supply stays at its time-zero value inside optran.
    * - BF7
      - The cell bench took the fit's lag from an ac analysis with no
        transimpedance or hold check.
      - degrades cell_cm and cell_cm_typ
      - The lag is taken only when the 10 Mohm range reads within 30 % at low
        frequency and ``in`` holds the vclamp pin within 5 mV.
-     - @BF7@
+     - Mended. A copy that took the lag on the 1 Mohm range read tauf 0.46 us and cm_pf 22.40 to 22.45 with the old bench; the new one printed ``error: 10 Mohm range not live for the lag, transimpedance 1.00191E+06 ohm at 100 Hz`` and no figure (``signoff sim ... cell --corner tt --samples 0``, run once).
    * - BF8
      - The noise measurement counted a nan or negative leaf as zero and
        skipped the gain check wherever the total was nan, so a file whose

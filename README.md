@@ -105,20 +105,23 @@ top plate faces fb10) fails LVS of range_network.
 
 ### Seal test
 
-With no cell on `in`, a 10 mV command step reads at most 0.21 pA of false
+With no cell on `in`, a 10 mV command step reads at most 0.13 pA of false
 current on the 10 Mohm range at holding potentials within 200 mV of vref, and
-at most 0.59 pA anywhere from 0.3 V to vdd - 0.3 V, at every corner
-(feedthrough_window and feedthrough_range). The same bench on the circuit of
-commit fec2712 read 3.7 to 6.4 pA within 200 mV of vref and up to 14.3 pA
-over the range. Three changes made it: the summing stage's cascodes are equal on both
-sides, which cut tia_opamp's offset step across the pairs' handover from
-1.2 to 2.0 mV to 0.06 to 0.18 mV, the handover moved 0.26 V down so that the
-NMOS pair alone serves holding potentials near vref, and the difference
-amplifier's op-amp was reworked from 49 to 59 dB of CMRR to 96 to 105 dB.
-Mismatch leaves a sigma of 0.86 pA per 10 mV at vref (ten samples at tt),
-almost all from the difference amplifier's resistor ratio, so each channel's
-feedthrough is measured with the well open and subtracted (see the
-datasheet).
+at most 0.78 pA anywhere from 0.3 V to vdd - 0.3 V, at every corner
+(feedthrough_window and feedthrough_range, read as out - vref at the pins).
+The same bench on the circuit of commit fec2712 read 3.7 to 6.4 pA within
+200 mV of vref and up to 14.3 pA over the range, read against ground. Three
+changes made it: the summing stage's cascodes are equal on both sides, which
+cut tia_opamp's offset step across the pairs' handover from 1.2 to 2.0 mV to
+0.06 to 0.18 mV, the handover moved 0.26 V down so that the NMOS pair alone
+serves holding potentials near vref, and the difference amplifier's op-amp
+was reworked from 49 to 59 dB of CMRR to 90 to 106 dB. Mismatch leaves a
+sigma of 0.86 pA per 10 mV at vref (ten samples at tt), almost all from the
+difference amplifier's resistor ratio, so each channel's feedthrough is
+measured with the well open and subtracted (see the datasheet). The current
+into the vref pin falls by 1.66 uA per volt of command at tt, so on a chip
+whose channels share vref the source impedance of vref sets a crosstalk
+between channels (see the datasheet).
 
 ## Layout
 
