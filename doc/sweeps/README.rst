@@ -39,14 +39,17 @@ Benches
 
 sweep_loop (``benches/sweep_loop.sp``)
     benches/loop.sp with vclamp from 0.3 V to vdd - 0.3 V in 100 mV steps,
-    10 pF electrode, both ranges. The curve line gives pm_deg, the
-    crossover and the loop gain at 100 Hz (t100_db); below 20 dB at 100 Hz
-    the loop counts as dead, prints pm_deg = 0 and an error. The row holds
-    the locked 55 deg.
+    10 pF electrode, both ranges, on the same open-loop copy of the channel
+    (benches/channel_open.spice). Each point first checks, as the loop
+    bench does, that ``in`` holds the vclamp pin within 5 mV and that every
+    node of both chains lies between the rails; the curve line gives
+    pm_deg, the crossover and the loop gain at 100 Hz (t100_db). A point
+    that fails the check, or has under 20 dB at 100 Hz, prints pm_deg = 0
+    and an error. The row holds the locked 55 deg.
 sweep_gm (``benches/sweep_gm.sp``)
-    benches/gm.sp with the common mode in 10 mV steps, tia_opamp alone; the
-    curve line gives gm against its mid-supply value. The row holds the
-    locked 20 %.
+    benches/gm.sp with the common mode in 10 mV steps, tia_opamp alone,
+    biased from the bias block at the corner; the curve line gives gm
+    against its mid-supply value. The row holds the locked 20 %.
 sweep_noise (``benches/noise.tcl``)
     the noise bench and its Python measurement, 10 Mohm range, with
     vclamp at 0.3 V, vref and vdd - 0.3 V. The bench takes the vclamp
@@ -72,10 +75,12 @@ sweep_clamp (``benches/sweep_clamp.sp``)
     clamp error ``in - vclamp`` at the vclamp pin, from an operating point
     at each 100 mV point from 0.3 V to vdd - 0.3 V, no cell, both ranges;
     and the command feedthrough, the apparent current of a 10 mV command
-    step, 10 mV times the slope of out against the command source at 1 mHz
-    over the nominal Rf (10 Mohm and 1 Mohm). A point prints nothing unless
-    the loop gain at 1 mHz is above 70 dB, the transimpedance is within
-    30 % of Rf and out sits within 100 mV of vref.
+    step, 10 mV times the slope of out - vref against the command source at
+    1 mHz over the nominal Rf (10 Mohm and 1 Mohm). The curve line also
+    gives the vclamp pin's current (pin_ua) and the vref pin's
+    (vref_pin_ua). A point prints nothing unless the loop gain at 1 mHz is
+    above 70 dB, the transimpedance is within 30 % of Rf, out - vref is
+    within 50 mV and every chain node lies between the rails.
 
 sweep_overload (``benches/sweep_overload.sp``)
     overload recovery on the 10 Mohm range with the electrode in the bath,
@@ -110,15 +115,14 @@ channel has 73 dB at least.
 Results
 -------
 
-The figures below come from one ``make sweep SWEEP_JOBS=7`` started on
-commit 33714f5, the circuit of run R5 (later commits before it changed only
-documents), with the noise sweep rerun alone on commit 2e90c51 after its deck
-started the range network at the command, and the overload sweep rerun alone
-with a 20 ns step (see below). The loop, gm, usable current and clamp sweeps
-ran without a failed simulation and missed no limit row. The noise sweep
-failed at vclamp = 0.3 V at every corner and is kept here as it failed. The
-first overload sweep failed at ss_cold from 0.3 V; its files are in commit
-e8e4f1f, and the rerun at 20 ns (commit 3a9708e) replaced them.
+The loop, gm, noise and clamp sweeps below come from one ``make sweep
+SWEEPS="sweep_gm sweep_noise sweep_clamp sweep_loop" SWEEP_JOBS=3`` on
+commit 97cf7f7, after the benches were made to measure the channel as it
+runs (real bias, out - vref, checks on every chain node); later commits
+change none of those benches or blocks. The usable current and overload
+sweeps come from @CURRENT@. The loop, gm and clamp sweeps ran without a
+failed simulation and missed no limit row. The noise sweep failed at
+vclamp = 0.3 V at every corner and is kept here as it failed.
 
 Phase margin, 10 pF, vclamp 0.3 V to vdd - 0.3 V in 100 mV steps (28, 25
 and 31 points a range), locked limit 55 deg:
@@ -137,13 +141,15 @@ limit 20 %:
 ======== ========= =====================================
 Corner   dev_pct   extremes against mid supply
 ======== ========= =====================================
-tt       4.80 %    +4.80 % at 1.11 V, -0.46 % at 1.38 V
-ss_cold  5.15 %    +5.15 % at 1.16 V, -0.14 % at 1.41 V
-ff_hot   4.18 %    +4.18 % at 1.05 V, -0.64 % at 1.36 V
+tt       4.81 %    +4.81 % at 1.11 V, -0.46 % at 1.38 V
+ss_cold  3.08 %    +3.08 % at 1.14 V, -0.84 % at 0.92 V
+ff_hot   8.38 %    +8.38 % at 1.10 V, -0.40 % at 1.46 V
 ======== ========= =====================================
 
-The peak is the handover, which now lies near 1.1 V to 1.2 V, below every
-holding potential within 200 mV of vref.
+The peak is the handover, which lies near 1.1 V to 1.2 V, below every
+holding potential within 200 mV of vref. With the bias block's current the
+peak grows at ff_hot (15 uA, 4.18 % with the ideal 10 uA) and shrinks at
+ss_cold (7.4 uA, 5.15 % before).
 
 Input-referred noise, 10 Mohm, 1 Hz to 5 kHz, 4 pF, locked limit 6 pA
 (the vref column equals CI's noise row):
@@ -207,20 +213,24 @@ where it differs by more than 2 %:
      - +3871 (+2104) / -363
 
 Clamp error ``in - vclamp`` with no cell and feedthrough per 10 mV command
-step, vclamp 0.3 V to vdd - 0.3 V in 100 mV steps:
+step, read as out - vref, vclamp 0.3 V to vdd - 0.3 V in 100 mV steps:
 
 ======== ======================= ======================= ======================
 Corner   clamp error             feedthrough, 10 Mohm    feedthrough, 1 Mohm
 ======== ======================= ======================= ======================
-tt       -0.030 to +0.082 mV     -0.25 to +0.16 pA       -2.35 to +1.77 pA
-ss_cold  -0.010 to +0.054 mV     -0.18 to +0.13 pA       -1.64 to +1.54 pA
-ff_hot   -0.126 to +0.159 mV     -0.59 to +0.23 pA       -5.70 to +2.44 pA
+tt       -0.030 to +0.082 mV     -0.42 to -0.01 pA       -4.01 to +0.11 pA
+ss_cold  -0.010 to +0.054 mV     -0.33 to -0.02 pA       -3.13 to +0.05 pA
+ff_hot   -0.126 to +0.159 mV     -0.77 to +0.04 pA       -7.59 to +0.55 pA
 ======== ======================= ======================= ======================
 
-The clamp error is the TIA's own offset, now 0.11 mV to 0.29 mV from end to
-end, against +0.94 to -1.18 mV at tt before the cascodes were made equal. The
-feedthrough's negative peak lies at 1.2 V, in the handover, and the 1 Mohm
-figures are the same slopes over a tenth of the resistance.
+The clamp error is the TIA's own offset, 0.11 mV to 0.29 mV from end to end.
+The feedthrough's negative peak lies at 1.2 V, in the handover, and the
+1 Mohm figures are the same slopes over a tenth of the resistance. Read
+against ground, as before this revision, the 10 Mohm feedthrough was
+-0.25 to +0.16 pA at tt: the bench's 100 ohm vref source carried the
+difference amplifier's vref current and hid part of the handover's step. The
+vref pin's current falls from 5.00 to 0.51 uA over the range at tt (4.03 to
+0.46 uA at ss_cold, 6.25 to 0.59 uA at ff_hot).
 
 Overload recovery, 10 Mohm, electrode in the bath, after 1 ms at 0.3 V or
 vdd - 0.3 V:
