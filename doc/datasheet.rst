@@ -876,15 +876,17 @@ The model's 10 Mohm bandwidth agrees with the transistor channel within
 1 Mohm range agrees within 6.5 %, where the difference amplifier's own
 bandwidth, which the model leaves out, starts to count.
 
-The long recording (``make record``, at commit 855df81) drives the model cell from the
+The long recording (``make record``, rerun at commit 692d327) drives the model cell from the
 tt card with the coefficient on for 2 s: 1 s at vref, then twenty +10 mV
 pulses of 20 ms every 50 ms, with input noise from seeded trrandom sources (a
 white source and nine Lorentzian sections from 0.3 Hz, two a decade, summing
 to the fitted 1/f density). Averaged over the pulses, the record reads
 Cm = 21.96 pF and Rm = 1012 Mohm without the leak and Cm = 21.94 pF and
 Rm = 91.8 Mohm with it (100 Mohm parallel 1 Gohm is 90.9 Mohm). The baseline
-reads 3.39 pA and 3.46 pA rms from 1 Hz to 5 kHz, within 3 % of the noise
-row's 3.37 pA. The result is doc/records/record.txt.
+reads 3.39 pA and 3.46 pA rms from 1 Hz to 5 kHz, within 3.3 % of the noise
+row's 3.35 pA. The record integrates at abstol 1e-15, because at ngspice's
+default of 1 pA the record with the leak stopped at 0.8 s. The result is
+doc/records/record.txt.
 
 Area
 ----
