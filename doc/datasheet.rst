@@ -10,7 +10,7 @@ the whole-cell current into a voltage on a reference level,
 
 with Rf = 10 Mohm or 1 Mohm selected by the ``rng`` pin. It runs from 3.0 V to
 3.6 V over 0 C to 70 C and reaches 3.35 pA rms input noise from 1 Hz to
-5 kHz on the 10 Mohm range at the typical corner (extracted core, run R5
+5 kHz on the 10 Mohm range at the typical corner (extracted core, run R9
 below).
 
 A transimpedance amplifier (TIA) holds ``in`` at ``vclamp`` through the
@@ -92,6 +92,8 @@ resistors and capacitors low, 3.6 V, 70 C).
 Electrical characteristics
 --------------------------
 
+Rows of the specification:
+
 .. list-table::
    :header-rows: 1
 
@@ -140,16 +142,9 @@ Electrical characteristics
    * - gm_flatness
      - input-pair gm deviation over common mode
      - at most 20 %
-     - 5.08 %
-     - ss_cold (4.18 to 5.08)
-     - 14.9 %
-     - extracted tia_opamp
-   * - gm_flatness_mismatch
-     - the same, ten mismatch samples at tt
-     - at most 20 %
-     - 5.70 %
-     - tt sample 5 (3.96 to 5.70)
-     - 14.3 %
+     - 8.38 %
+     - ff_hot (3.04 to 8.38)
+     - 11.6 %
      - extracted tia_opamp
    * - input_bias
      - input bias at 70 C with switch leakage, both ranges
@@ -158,13 +153,6 @@ Electrical characteristics
      - ff_hot (0.201 to 0.214)
      - 4.79 pA
      - extracted range_network and tia_opamp
-   * - input_bias_loop
-     - input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref
-     - at most 5 pA
-     - 0.194 pA
-     - ss_cold (0.194 to 0.194)
-     - 4.81 pA
-     - extracted
    * - supply_current
      - supply current, idle
      - at most 850 uA
@@ -175,16 +163,16 @@ Electrical characteristics
    * - cell_cm_typ
      - model-cell Cm, 10 Mohm, with and without leak, ten samples
      - 20.9 to 23.1 pF
-     - 21.91 pF
-     - tt sample 6 (21.91 to 22.06)
-     - 1.01 pF
+     - 21.92 pF
+     - tt sample 6 (21.92 to 22.07)
+     - 1.02 pF
      - extracted
    * - cell_cm
      - model-cell Cm at every corner
      - 15.4 to 28.6 pF
-     - 25.34 pF
-     - ss_cold (18.71 to 25.34)
-     - 3.26 pF
+     - 25.37 pF
+     - ss_cold (18.71 to 25.37)
+     - 3.23 pF
      - extracted
    * - startup
      - settling after a 1 us and a 1 ms supply ramp
@@ -196,16 +184,16 @@ Electrical characteristics
    * - diffamp_margin
      - difference amplifier phase margin
      - at least 55 deg
-     - 67.0 deg
-     - ff_hot (67.0 to 73.2)
-     - 12.0 deg
+     - 61.9 deg
+     - ff_hot (61.9 to 76.5)
+     - 6.9 deg
      - schematic
    * - model_bw
      - model 10 Mohm bandwidth against the transistors, three commands
      - at most 10 %
-     - 1.44 %
-     - ss_cold (0.67 to 1.44)
-     - 8.56 %
+     - 1.06 %
+     - ss_cold (0.96 to 1.06)
+     - 8.94 %
      - model against extracted
    * - nonlinearity
      - nonlinearity over +-100 nA, 10 Mohm (stretch)
@@ -219,14 +207,41 @@ Electrical characteristics
      - reported
      - 2.80 mV
      - tt, 20 samples
-     -
+     - 
      - extracted
    * - range_ratio_sigma
      - range ratio, relative mismatch sigma (stretch)
      - reported
      - 0.39 %
      - tt, 20 samples
-     -
+     - 
+     - extracted
+
+Rows of the project, each from a finding of the design review:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Corner (range)
+     - Margin
+     - Source
+   * - gm_flatness_mismatch
+     - gm_flatness, ten mismatch samples at tt
+     - at most 20 %
+     - 5.18 %
+     - tt sample 1 (3.67 to 5.18)
+     - 14.8 %
+     - extracted tia_opamp
+   * - input_bias_loop
+     - input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref
+     - at most 5 pA
+     - 0.194 pA
+     - ss_cold (0.194 to 0.194)
+     - 4.81 pA
      - extracted
    * - rf_10m_typ
      - 10 Mohm Rf, range_network alone
@@ -252,72 +267,72 @@ Electrical characteristics
    * - tia_gbw
      - tia_opamp GBW, lowest over common mode
      - at least 15 MHz
-     - 20.8 MHz
-     - ff_hot (20.8 to 21.4)
-     - 5.8 MHz
+     - 16.0 MHz
+     - ss_cold, 1.2 V (16.0 to 30.3)
+     - 0.97 MHz
      - extracted tia_opamp
    * - tia_gbw_hot
      - tia_opamp GBW at ff_hot
      - at least 20 MHz
-     - 20.8 MHz
+     - 30.3 MHz
      - ff_hot
-     - 0.82 MHz
+     - 10.3 MHz
      - extracted tia_opamp
    * - tia_follower_margin
-     - tia_opamp follower margin into 5 pF
+     - tia_opamp follower margin into 5 pF, lowest over common mode
      - at least 60 deg
-     - 63.8 deg
-     - ff_hot (63.8 to 65.7)
-     - 3.8 deg
+     - 54.2 deg
+     - ff_hot, 3.3 V (54.2 to 68.8)
+     - missed by 5.8 deg (pending)
      - extracted tia_opamp
    * - diffamp_noise
      - diffamp noise against sqrt(6 4kTR + 9 en^2), 20 to 100 kHz
      - at most 5 %
-     - 0.11 %
-     - ss_cold (0.06 to 0.11)
-     - 4.89 %
+     - 0.21 %
+     - ss_cold (0.02 to 0.21)
+     - 4.79 %
      - schematic
    * - model_bw_10m
      - the model's own 10 Mohm bandwidth
      - at least 20 kHz
-     - 26.1 kHz
-     - ss_cold (26.1 to 44.8)
-     - 6.1 kHz
+     - 26.2 kHz
+     - ss_cold (26.2 to 44.4)
+     - 6.2 kHz
      - model
    * - handover_done
      - vref - 0.2 V less the common mode where the switch carries 90 % of the tail
      - at least 0 mV
-     - 28 mV
-     - ss_cold (28 to 410)
-     - 28 mV
+     - 64 mV
+     - ss_cold (64 to 345)
+     - 64 mV
      - extracted tia_opamp
    * - feedthrough_window
      - command feedthrough per 10 mV, 10 Mohm, at vref - 0.2 V, vref and vref + 0.2 V
      - at most 0.5 pA
-     - 0.205 pA
-     - ff_hot (0.134 to 0.205)
-     - 0.295 pA
+     - 0.126 pA
+     - ss_cold (0.016 to 0.126)
+     - 0.374 pA
      - extracted
    * - feedthrough_range
      - the same at 0.3 V, the handover's centre and vdd - 0.3 V
      - at most 3 pA
-     - 0.591 pA
-     - ff_hot (0.185 to 0.591)
-     - 2.41 pA
+     - 0.779 pA
+     - ff_hot (0.334 to 0.779)
+     - 2.22 pA
      - extracted
    * - feedthrough_sigma
      - feedthrough at vref, mismatch sigma (stretch)
      - reported
      - 0.86 pA
      - tt, 10 samples
-     -
+     - 
      - extracted
    * - diffamp_cmrr
      - difference amplifier op-amp CMRR over vclamp
      - at least 80 dB
-     - 96.3 dB
-     - ff_hot (96.3 to 105.3)
-     - 16.3 dB
+     - 90.6 dB
+     - ff_hot (90.6 to 105.9)
+     - 10.6 dB
      - schematic
    * - offset_systematic
      - output offset with no current, nominal devices
@@ -340,20 +355,25 @@ only) and bias and diffamp from their schematics, with the channel's two wire
 estimates between the blocks. "Schematic" means the block's schematic with
 junction areas and estimated wire loads. "Model" means model/doupatch.va with
 parameters from block runs at the same corner. Margin is the distance of the
-worst figure from its limit.
+worst figure from its limit. Limits written "reported" have no bound, and
+every row with a limit is met but the two marked pending. Every op-amp row
+is measured with the current that the bias block gives at the same corner,
+every picoampere figure of an operating point or transient at tolerances
+that resolve it, and every output figure as out - vref at the pins.
 
-Every figure in the table comes from one run, R5: ``bash .ci/run`` on a
-fresh clone of commit 90638ff with an empty HOME, which ran the tests, ``make
-layout`` and ``signoff run`` on the three configurations and exited 0 in
-13 min 20 s on 8 cores. R6, the same command on a fresh clone of commit
-3a9708e, exited 0 in 9 min 44 s with every figure identical to R5, and so
-did R7 on commit c2b2288, after the last change to a bench. Its verdicts were SIGNOFF OPEN for signoff/doupatch.toml, whose only
-failed row, supply_rejection, stands on the pending list (see Misses), with
-both planted circuit faults caught, and SIGNOFF PASS for
+Every figure in the tables comes from one run, R9: ``bash .ci/run`` on a
+fresh clone of commit 692d327 with an empty HOME, which ran the tests,
+``make layout`` and ``signoff run`` on the three configurations and exited 0
+in 23 min 25 s on 8 cores. Its verdicts were SIGNOFF OPEN for
+signoff/doupatch.toml, whose only failed rows, supply_rejection and
+tia_follower_margin, stand on the pending list (see Misses), with both
+planted circuit faults caught, and SIGNOFF PASS for
 signoff/range_network.toml and signoff/tia_opamp.toml, with zero DRC errors,
-an LVS match and the layout fault caught. Rows from noise to
-range_ratio_sigma are the specification's, the rest are the project's own.
-Limits written "reported" have no bound.
+an LVS match and the layout fault caught. The channel rows hold for the
+sources and loads of the bench environment above; the block rows
+(gm_flatness, tia_gbw, tia_follower_margin, handover_done, rf_10m_typ,
+rf_1m_typ, switch_leak, diffamp_margin, diffamp_cmrr, diffamp_noise) hold
+for each block alone on its own bench, biased from the bias block.
 
 Figures beyond the rows
 -----------------------
@@ -509,10 +529,10 @@ on a cell or in the open well and reads the seal resistance from the current
 step. Any change of ``out`` with the command that is not a current at ``in``
 reads as false current, the command feedthrough. It is given here as the
 apparent current of a 10 mV step on the 10 Mohm range with no cell, that is
-10 mV times the slope of ``out`` against the vclamp source at 1 mHz over the
-nominal Rf. A positive figure moves ``out`` up on a positive step, the
-opposite of a seal's current, so a seal reads that much low. A 10 Gohm seal
-carries 1 pA per 10 mV and a 1 Gohm seal 10 pA.
+10 mV times the slope of out - vref at the pins against the vclamp source at
+1 mHz over the nominal Rf. A positive figure moves ``out`` up on a positive
+step, the opposite of a seal's current, so a seal reads that much low. A
+10 Gohm seal carries 1 pA per 10 mV and a 1 Gohm seal 10 pA.
 
 .. list-table::
    :header-rows: 1
@@ -522,37 +542,40 @@ carries 1 pA per 10 mV and a 1 Gohm seal 10 pA.
      - ss_cold
      - ff_hot
    * - 0.3 V
-     - 0.159 pA
-     - 0.133 pA
-     - 0.228 pA
+     - -0.007 pA
+     - -0.016 pA
+     - 0.040 pA
    * - handover centre
-     - -0.261 pA (1.184 V)
-     - -0.185 pA (1.200 V)
-     - -0.591 pA (1.185 V)
+     - -0.427 pA (1.184 V)
+     - -0.333 pA (1.200 V)
+     - -0.779 pA (1.185 V)
    * - vref - 0.2 V
-     - 0.150 pA
-     - 0.023 pA
-     - 0.204 pA
+     - -0.017 pA
+     - -0.126 pA
+     - 0.016 pA
    * - vref
-     - 0.157 pA
-     - 0.132 pA
-     - 0.205 pA
+     - -0.009 pA
+     - -0.017 pA
+     - 0.016 pA
    * - vref + 0.2 V
-     - 0.157 pA
-     - 0.134 pA
-     - 0.203 pA
+     - -0.009 pA
+     - -0.015 pA
+     - 0.014 pA
    * - vdd - 0.3 V
-     - 0.144 pA
-     - 0.132 pA
-     - 0.023 pA
+     - -0.022 pA
+     - -0.017 pA
+     - -0.166 pA
 
-These are the feedthrough bench's points in R5, on the extracted core. The
+These are the feedthrough bench's points in R9, on the extracted core. The
 bench finds the handover's centre at each corner as the peak of the TIA's own
-offset slope. Within 200 mV of vref the feedthrough is at most 0.21 pA, so a
-1 Gohm seal reads within 2.1 % and a 10 Gohm seal within 21 % of its value on
-a typical channel. Three changes brought it down from 3.7 to 6.4 pA there and
-up to 14.3 pA over the range (the same bench on the circuit of commit
-fec2712):
+offset slope. Within 200 mV of vref the feedthrough is at most 0.13 pA, so a
+1 Gohm seal reads within 1.3 % and a 10 Gohm seal within 13 % of its value on
+a typical channel. Read against ground, as the bench did before R9, the
+bench's 100 ohm vref source added the difference amplifier's vref current to
+these figures (0.157 pA at vref at tt) and hid part of the handover's step.
+Three changes brought the feedthrough down from 3.7 to 6.4 pA there and up
+to 14.3 pA over the range (the same bench, read against ground, on the
+circuit of commit fec2712):
 
 * tia_opamp's summing stage has equal cascodes on both sides. With the right
   ones half the size of the left ones, the folding nodes sat at different
@@ -564,11 +587,12 @@ fec2712):
   see the NMOS pair alone.
 * The difference amplifier's op-amp has a cascoded input pair and a load
   mirror at the second stage's current density. Its CMRR over the command
-  range is 96 to 105 dB (diffamp_cmrr), against 49 to 59 dB before.
+  range is 90.6 to 105.9 dB (diffamp_cmrr, with the bias block's current),
+  against 49 to 59 dB before.
 
 Mismatch adds a random feedthrough that is larger than the systematic one.
 Over ten samples at tt its sigma at vref is 0.86 pA per 10 mV
-(feedthrough_sigma, R5). The TIA's share, read from the offset slope at the
+(feedthrough_sigma, R9). The TIA's share, read from the offset slope at the
 same point, stays under 0.04 pA in every sample, so the sigma comes from the
 difference amplifier: its six 200 kohm res_high_po (1.41 um by 867 um) differ
 by about 0.1 % each, which leaves a common-mode gain of that order. Inside
@@ -613,7 +637,8 @@ Supply rejection
 ~~~~~~~~~~~~~~~~
 
 Ripple on vdd reads as input current, because it reaches ``in`` and flows
-through Rf. On the 10 Mohm range with vclamp at vref (psrr bench, R5):
+through Rf. On the 10 Mohm range with vclamp at vref (psrr bench, R9, read as
+out - vref):
 
 .. list-table::
    :header-rows: 1
@@ -747,20 +772,20 @@ estimates.
      - ff_hot, 70 C
      - Source
    * - 10 Mohm bandwidth
-     - 24.4 kHz (26.1 without)
-     - 49.8 kHz (44.8 without)
-     - model, R5
+     - 24.5 kHz (26.2 without)
+     - 49.3 kHz (44.4 without)
+     - model, R9
    * - 1 Mohm bandwidth
-     - 241 kHz (259 without)
-     - 561 kHz (496 without)
-     - model, R5
+     - 247 kHz (266 without)
+     - 524 kHz (465 without)
+     - model, R9
    * - 10 Mohm bandwidth, drawn Cf
      - 24.8 kHz
      -
      - schematic crossing scaled by the drawn Cf, doc/crossings.rst
    * - loop phase margin, lowest
-     - 73.0 deg
-     - 66.8 deg
+     - 72.5 deg
+     - 66.7 deg
      - schematic crossings with Rf scaled, doc/crossings.rst
 
 Both bandwidths stay above their limits with the coefficient. The cell bench
@@ -769,7 +794,7 @@ untrimmed channel reads the 22 pF cell about 7 % high at 0 C and 10 % low at
 70 C on top of the resistor corner. The 4kT/Rf noise of the 10 Mohm range
 rises as Rf falls: at ff_hot, Rf's own share goes from 3.34 pA to 3.52 pA, and
 the channel's noise from 3.91 pA to an estimated 4.06 pA, below the 6 pA
-limit (an estimate from the R5 figure and the kit's law).
+limit (an estimate from the R9 figure and the kit's law).
 
 Model
 -----
@@ -814,12 +839,12 @@ current at 70 C and 27 C. a0 is fixed at 1e5.
      - 0.470
    * - gbw (MHz)
      - 21.44
-     - 21.09
-     - 20.82
+     - 16.06
+     - 30.58
    * - cin (pF)
      - 1.433
-     - 1.423
-     - 1.516
+     - 1.409
+     - 1.486
    * - nwhite (fA^2/Hz)
      - 2104
      - 1657
@@ -842,38 +867,40 @@ current at 70 C and 27 C. a0 is fixed at 1e5.
      - -2320
    * - 10 Mohm bandwidth, model (kHz)
      - 33.61
-     - 26.05
-     - 44.75
+     - 26.15
+     - 44.36
    * - 10 Mohm bandwidth, transistors at vref (kHz)
      - 33.79
      - 26.32
      - 44.58
    * - bw_err_pct, three commands (%)
      - 1.03
-     - 1.44
-     - 0.67
+     - 1.06
+     - 0.96
    * - 1 Mohm bandwidth, model (kHz)
-     - 347.1
-     - 257.8
-     - 496.0
+     - 347.0
+     - 266.1
+     - 464.6
    * - 1 Mohm error, three commands (%)
      - 2.0
-     - 3.8
-     - 8.0
+     - 2.7
+     - 3.7
    * - 10 Mohm bandwidth, model with Rf's coefficient (kHz)
-     - 33.78
-     - 24.39
-     - 49.82
+     - 33.77
+     - 24.48
+     - 49.33
    * - 1 Mohm bandwidth, model with Rf's coefficient (kHz)
      - 349.0
-     - 240.0
-     - 560.9
+     - 247.3
+     - 524.0
 
-Parameters and bandwidths come from the model bench in R5.
+Parameters and bandwidths come from the model bench in R9. gbw and cin
+come from tia_opamp biased by the bias block at the corner, so gbw follows
+the block's 7.4 uA at ss_cold and 15.0 uA at ff_hot.
 
 The model's 10 Mohm bandwidth agrees with the transistor channel within
-1.3 % at every corner, against the 10 % limit of the model row. The
-1 Mohm range agrees within 6.5 %, where the difference amplifier's own
+1.1 % at every corner, against the 10 % limit of the model row. The
+1 Mohm range agrees within 3.7 %, where the difference amplifier's own
 bandwidth, which the model leaves out, starts to count.
 
 The long recording (``make record``, rerun at commit 692d327) drives the model cell from the

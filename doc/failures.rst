@@ -554,3 +554,59 @@ integrates picoampere currents with ngspice's default abstol of 1 pA. With
 abstol at 1e-15 both records run the whole 2 s; Gear integration also ran
 through, and the tighter tolerance was kept because the record is read at the
 picoampere level.
+
+A live check that hid the planted switch fault
+----------------------------------------------
+
+When the gm benches learned to print an error and no figure for an
+amplifier that is not alive at mid supply, the switch_reference fault (the
+switch's gate on vss, which steers the whole PMOS tail away) stopped failing
+gm_flatness: the faulty amplifier collapsed ptail below vdd/2, the bench gave
+no value, and signoff found no row that went from pass to fail (the spec
+check of a full ``signoff run`` on the merged tree). A biased amplifier that
+fails at mid supply fails the row again with dev_pct = 100, as before; only a
+bias sink outside 5 to 20 uA, a fault of the bench, gives no figure.
+
+The bias block missing from tia_opamp's configuration
+-----------------------------------------------------
+
+Once the tia bench biased tia_opamp from the bias block, signoff/tia_opamp.toml,
+which lists tia_opamp alone, failed with "unknown subckt" on the bias
+instance (run R8, ``bash .ci/run`` on commit 068fd12, which failed).
+Listing bias as an undrawn cell there fails every row that uses it. The
+bench's bias include now carries the bias block's schematic, which signoff
+replaces with its own copy wherever bias is a listed cell, and
+signoff/tia_opamp.toml says that its bench simulates that schematic.
+
+Power-on operating points at resolving tolerances
+-------------------------------------------------
+
+At reltol 1e-6 and gmin 1e-15 the channel's direct operating-point methods
+land on false points, so the offset, cell, startup and biasloop benches take
+theirs from a power-on transient. Three things met on the way: ngspice's
+optran holds time at zero, so a pwl supply ramp stays at its first value
+(v(vdd) ended at 2.6e-8 V) and the ramp must be optran's own argument;
+``reset`` switches gmin and source stepping back on, so optran is given
+again after every reset; and at default tolerances the same power-on method
+ends on kilovolt states (``in`` 10 kV off in the cell deck), so it is used
+only together with the tight tolerances.
+
+A cell record too short for its steady current
+----------------------------------------------
+
+With the resolving tolerances the cell fit's steady current still read
+0.2 pA above an operating point at the stepped command (10.069 against
+9.862 pA without the leak), and the fitted Rm moved from 977 to 980 Mohm at
+tt only. The 1.25 ms record ended before the membrane's 220 us decay had
+settled to the picoampere. Each record now runs 3 ms past the step, and the
+fit agrees with the operating point within 0.04 pA; Cm moved by 0.008 pF.
+
+A tia bench of fifteen minutes
+------------------------------
+
+The first common-mode sweep of the tia bench took 14 min 56 s at tt,
+because every operating point and every ac analysis solved three op-amps
+and three bias blocks from scratch. The live check now reads the first ac's
+operating point (``keepopinfo``) and the input-capacitance and swing copies
+are powered down during the sweep, which brings it to about 5 min a corner
+alone and about 3 min in CI.

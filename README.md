@@ -33,10 +33,16 @@ corner, margin and source, the model, area, misses and the main curves.
 
 ## Results
 
-Every row of the specification is met. Of the project's own rows, one is
-missed and stands on the pending list: supply_rejection, where supply ripple
-reaches the input through tia_opamp (see the datasheet's misses). The table is
-the datasheet's, with the same figures.
+Every row of the specification is met at every corner. Of the project's own
+rows, two are missed and stand on the pending list: supply_rejection, where
+supply ripple reaches the input through tia_opamp, and tia_follower_margin at
+ff_hot, where the bias block gives tia_opamp 15 uA instead of 10 uA (see the
+datasheet's misses). Every op-amp row is measured with the current that the
+bias block gives at the same corner, every picoampere figure of an operating
+point or transient at tolerances that resolve it, and every output figure as
+out - vref at the pins.
+
+Rows of the specification:
 
 | Row | Figure | Limit | Worst | Corner (range) | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -45,56 +51,59 @@ the datasheet's, with the same figures.
 | bw_10m | -3 dB bandwidth, 10 Mohm, 4 pF | at least 20 kHz | 26.3 kHz | ss_cold (26.3 to 44.6) | 6.3 kHz | extracted |
 | bw_1m | -3 dB bandwidth, 1 Mohm, 4 pF | at least 200 kHz | 260 kHz | ss_cold (260 to 465) | 60 kHz | extracted |
 | phase_margin | loop phase margin, both ranges, 4 and 10 pF, vclamp 0.3 V to vdd - 0.3 V | at least 55 deg | 70.5 deg | ff_hot, 1 Mohm, 10 pF (70.5 to 90.0) | 15.5 deg | extracted |
-| gm_flatness | input-pair gm deviation over common mode | at most 20 % | 5.08 % | ss_cold (4.18 to 5.08) | 14.9 % | extracted tia_opamp |
-| gm_flatness_mismatch | the same, ten mismatch samples at tt | at most 20 % | 5.70 % | tt sample 5 (3.96 to 5.70) | 14.3 % | extracted tia_opamp |
+| gm_flatness | input-pair gm deviation over common mode | at most 20 % | 8.38 % | ff_hot (3.04 to 8.38) | 11.6 % | extracted tia_opamp |
 | input_bias | input bias at 70 C with switch leakage, both ranges | at most 5 pA | 0.214 pA | ff_hot (0.201 to 0.214) | 4.79 pA | extracted range_network and tia_opamp |
-| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref | at most 5 pA | 0.194 pA | ss_cold (0.194 to 0.194) | 4.81 pA | extracted |
 | supply_current | supply current, idle | at most 850 uA | 649 uA | tt | 201 uA | extracted |
-| cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, ten samples | 20.9 to 23.1 pF | 21.91 pF | tt sample 6 (21.91 to 22.06) | 1.01 pF | extracted |
-| cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.34 pF | ss_cold (18.71 to 25.34) | 3.26 pF | extracted |
+| cell_cm_typ | model-cell Cm, 10 Mohm, with and without leak, ten samples | 20.9 to 23.1 pF | 21.92 pF | tt sample 6 (21.92 to 22.07) | 1.02 pF | extracted |
+| cell_cm | model-cell Cm at every corner | 15.4 to 28.6 pF | 25.37 pF | ss_cold (18.71 to 25.37) | 3.23 pF | extracted |
 | startup | settling after a 1 us and a 1 ms supply ramp | at most 500 us | 108 us | ss_cold (53 to 108) | 392 us | extracted |
-| diffamp_margin | difference amplifier phase margin | at least 55 deg | 67.0 deg | ff_hot (67.0 to 73.2) | 12.0 deg | schematic |
-| model_bw | model 10 Mohm bandwidth against the transistors, three commands | at most 10 % | 1.44 % | ss_cold (0.67 to 1.44) | 8.56 % | model against extracted |
+| diffamp_margin | difference amplifier phase margin | at least 55 deg | 61.9 deg | ff_hot (61.9 to 76.5) | 6.9 deg | schematic |
+| model_bw | model 10 Mohm bandwidth against the transistors, three commands | at most 10 % | 1.06 % | ss_cold (0.96 to 1.06) | 8.94 % | model against extracted |
 | nonlinearity | nonlinearity over +-100 nA, 10 Mohm (stretch) | at most 0.1 % | 0.023 % | ss_cold (0.013 to 0.023) | 0.077 % | extracted |
 | offset_sigma | untrimmed output offset, mismatch sigma (stretch) | reported | 2.80 mV | tt, 20 samples |  | extracted |
 | range_ratio_sigma | range ratio, relative mismatch sigma (stretch) | reported | 0.39 % | tt, 20 samples |  | extracted |
+
+Rows of the project, each from a finding of the design review:
+
+| Row | Figure | Limit | Worst | Corner (range) | Margin | Source |
+|---|---|---|---|---|---|---|
+| gm_flatness_mismatch | gm_flatness, ten mismatch samples at tt | at most 20 % | 5.18 % | tt sample 1 (3.67 to 5.18) | 14.8 % | extracted tia_opamp |
+| input_bias_loop | input bias at 70 C in the closed loop, 10 Mohm, vclamp at vref | at most 5 pA | 0.194 pA | ss_cold (0.194 to 0.194) | 4.81 pA | extracted |
 | rf_10m_typ | 10 Mohm Rf, range_network alone | 9.9 to 10.1 Mohm | 10.001 Mohm | tt | 0.099 Mohm | extracted range_network |
 | rf_1m_typ | 1 Mohm Rf, range_network alone | 0.99 to 1.01 Mohm | 0.99999 Mohm | tt | 0.0100 Mohm | extracted range_network |
 | switch_leak | unselected-range current at 70 C, range_network alone | at most 1 pA | 0.395 pA | ff_hot (0.258 to 0.395) | 0.605 pA | extracted range_network |
-| tia_gbw | tia_opamp GBW, lowest over common mode | at least 15 MHz | 20.8 MHz | ff_hot (20.8 to 21.4) | 5.8 MHz | extracted tia_opamp |
-| tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 20.8 MHz | ff_hot | 0.82 MHz | extracted tia_opamp |
-| tia_follower_margin | tia_opamp follower margin into 5 pF | at least 60 deg | 63.8 deg | ff_hot (63.8 to 65.7) | 3.8 deg | extracted tia_opamp |
-| diffamp_noise | diffamp noise against sqrt(6 4kTR + 9 en^2), 20 to 100 kHz | at most 5 % | 0.11 % | ss_cold (0.06 to 0.11) | 4.89 % | schematic |
-| model_bw_10m | the model's own 10 Mohm bandwidth | at least 20 kHz | 26.1 kHz | ss_cold (26.1 to 44.8) | 6.1 kHz | model |
-| handover_done | vref - 0.2 V less the common mode where the switch carries 90 % of the tail | at least 0 mV | 28 mV | ss_cold (28 to 410) | 28 mV | extracted tia_opamp |
-| feedthrough_window | command feedthrough per 10 mV, 10 Mohm, at vref - 0.2 V, vref and vref + 0.2 V | at most 0.5 pA | 0.205 pA | ff_hot (0.134 to 0.205) | 0.295 pA | extracted |
-| feedthrough_range | the same at 0.3 V, the handover's centre and vdd - 0.3 V | at most 3 pA | 0.591 pA | ff_hot (0.185 to 0.591) | 2.41 pA | extracted |
+| tia_gbw | tia_opamp GBW, lowest over common mode | at least 15 MHz | 16.0 MHz | ss_cold, 1.2 V (16.0 to 30.3) | 0.97 MHz | extracted tia_opamp |
+| tia_gbw_hot | tia_opamp GBW at ff_hot | at least 20 MHz | 30.3 MHz | ff_hot | 10.3 MHz | extracted tia_opamp |
+| tia_follower_margin | tia_opamp follower margin into 5 pF, lowest over common mode | at least 60 deg | 54.2 deg | ff_hot, 3.3 V (54.2 to 68.8) | missed by 5.8 deg (pending) | extracted tia_opamp |
+| diffamp_noise | diffamp noise against sqrt(6 4kTR + 9 en^2), 20 to 100 kHz | at most 5 % | 0.21 % | ss_cold (0.02 to 0.21) | 4.79 % | schematic |
+| model_bw_10m | the model's own 10 Mohm bandwidth | at least 20 kHz | 26.2 kHz | ss_cold (26.2 to 44.4) | 6.2 kHz | model |
+| handover_done | vref - 0.2 V less the common mode where the switch carries 90 % of the tail | at least 0 mV | 64 mV | ss_cold (64 to 345) | 64 mV | extracted tia_opamp |
+| feedthrough_window | command feedthrough per 10 mV, 10 Mohm, at vref - 0.2 V, vref and vref + 0.2 V | at most 0.5 pA | 0.126 pA | ss_cold (0.016 to 0.126) | 0.374 pA | extracted |
+| feedthrough_range | the same at 0.3 V, the handover's centre and vdd - 0.3 V | at most 3 pA | 0.779 pA | ff_hot (0.334 to 0.779) | 2.22 pA | extracted |
 | feedthrough_sigma | feedthrough at vref, mismatch sigma (stretch) | reported | 0.86 pA | tt, 10 samples |  | extracted |
-| diffamp_cmrr | difference amplifier op-amp CMRR over vclamp | at least 80 dB | 96.3 dB | ff_hot (96.3 to 105.3) | 16.3 dB | schematic |
+| diffamp_cmrr | difference amplifier op-amp CMRR over vclamp | at least 80 dB | 90.6 dB | ff_hot (90.6 to 105.9) | 10.6 dB | schematic |
 | offset_systematic | output offset with no current, nominal devices | -1 to 1 mV | -0.20 mV | ff_hot (-0.20 to -0.06) | 0.80 mV | extracted |
 | supply_rejection | supply ripple read as input current, 1 Hz to 5 kHz, 10 Mohm | at most 1 pA/mV | 3.85 pA/mV | ss_cold (2.94 to 3.85) | missed by 2.85 pA/mV (pending) | extracted |
 
-The figures come from run R5, `bash .ci/run` (which calls `make test`, so the
-unit tests, `make layout` and `signoff run` on signoff/doupatch.toml,
+The figures come from run R9, `bash .ci/run` (which calls `make test`, so
+the unit tests, `make layout` and `signoff run` on signoff/doupatch.toml,
 signoff/range_network.toml and signoff/tia_opamp.toml) on a fresh clone of
-commit 90638ff with an empty HOME, which exited 0 in 13 min 20 s on 8 cores,
-at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and
-capacitors high) and ff_hot (3.6 V, 70 C, low), with fixed-seed mismatch
-samples where a row asks for them. R6, the same command on a fresh clone of
-commit 3a9708e, after the last change to a bench (the noise deck's start at
-the command, the overload sweep's step), exited 0 in 9 min 44 s with every
-figure identical to R5, and so did R7 on commit c2b2288, after the supply
-rejection bench took its 1 kHz figure from its band sweep (13 min 57 s).
-Later commits change documents only. "Extracted" means that tia_opamp and range_network are
-simulated from their extracted layouts (capacitance only) and bias and
-diffamp from their schematics, with the channel netlist's two wire estimates
-between the blocks, on tia_out and on in. The rows from rf_10m_typ on are the
-project's own. signoff/doupatch.toml prints SIGNOFF OPEN, with
-supply_rejection as its only failed row, which stands on the pending list,
-and the two analog configurations print SIGNOFF PASS. Only SIGNOFF PASS is
-signed off. The pending list also holds the modes of the specification's later
-work that are not built yet (rscomp, cpcomp, the current clamp and their
-planted faults).
+commit 692d327 with an empty HOME, which exited 0 in 23 min 25 s on 8 cores
+(one core also ran `make record` for its first 5 min), at the corners tt
+(3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors high) and ff_hot
+(3.6 V, 70 C, low), with fixed-seed mismatch samples where a row asks for
+them. Later commits change documents and recorded results only.
+"Extracted" means that tia_opamp and range_network are simulated from their
+extracted layouts (capacitance only) and bias and diffamp from their
+schematics, with the channel netlist's two wire estimates between the
+blocks, on tia_out and on in; signoff itself calls such a row "met on the
+schematic", because bias and diffamp are not drawn. signoff/doupatch.toml
+prints SIGNOFF OPEN, with supply_rejection and tia_follower_margin as its
+only failed rows, both on the pending list, and the two analog
+configurations print SIGNOFF PASS. Only SIGNOFF PASS is signed off. The
+pending list also holds the modes of the specification's later work that
+are not built yet (rscomp, cpcomp, the current clamp and their planted
+faults) and the undrawn bias and diffamp layouts.
 
 All three planted faults are caught: switch_reference (the current switch's
 gate on vss, in the schematic and the layout script together) fails
@@ -102,6 +111,7 @@ gm_flatness, cf10_tenfold (the 10 Mohm Cf ten times larger in the schematic
 and the layout script together) fails the model's own 10 Mohm bandwidth,
 model_bw_10m, and cf10_plates_swapped (the 10 Mohm Cf placed mirrored, so its
 top plate faces fb10) fails LVS of range_network.
+
 
 ### Seal test
 
@@ -155,37 +165,39 @@ and the channel's at about 0.11 mm2.
 
 ## CPU time
 
-Each bench's runs in R5 (`signoff run signoff/doupatch.toml` with eight runs
+Each bench's runs in R9 (`signoff run signoff/doupatch.toml` with eight runs
 at a time on 8 cores, so each run's wall time is stretched by the shared
 machine). A run's time is taken from its folder's first and last files:
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| noise | 3 | 20 | 56 |
-| ac | 3 | 10 | 28 |
-| loop | 12 | 57 | 529 |
-| gm | 13 | 88 | 936 |
-| handover | 3 | 45 | 126 |
-| bias | 2 | 29 | 55 |
-| biasloop | 2 | 120 | 227 |
+| noise | 3 | 27 | 74 |
+| ac | 3 | 14 | 38 |
+| loop | 12 | 75 | 740 |
+| gm | 13 | 102 | 994 |
+| handover | 3 | 58 | 156 |
+| bias | 2 | 42 | 76 |
+| biasloop | 2 | 51 | 99 |
 | supply | 1 | 27 | 27 |
-| psrr | 3 | 7 | 19 |
-| cell | 13 | 84 | 968 |
-| startup | 3 | 140 | 404 |
-| linearity | 3 | 11 | 29 |
-| feedthrough | 13 | 68 | 256 |
-| offset, ratio | 43 | 8 | 207 |
-| tia | 3 | 67 | 178 |
-| model | 3 | 122 | 342 |
-| dloop, dcmrr, rf, dnoise | 12 | 2 | 10 |
+| psrr | 3 | 10 | 27 |
+| cell | 13 | 166 | 1664 |
+| startup | 3 | 204 | 599 |
+| linearity | 3 | 13 | 34 |
+| feedthrough | 13 | 79 | 292 |
+| offset | 23 | 57 | 1148 |
+| ratio | 20 | 8 | 130 |
+| tia | 3 | 196 | 581 |
+| model | 3 | 204 | 581 |
+| dloop, dcmrr, rf, dnoise | 12 | 4 | 19 |
 
-The spec check took 573 s and the faults check 124 s; the two analog
-configurations took about 1.5 min together. Every channel deck starts its
-operating point from dynamic gmin stepping, which converges where damped
-source stepping failed and ngspice fell back to a 1 ms transient, so the
-loop and model benches run in under half their earlier time. The gmid bench
-runs in no row and is not run by signoff run; `signoff sim
-signoff/doupatch.toml gmid` takes 30 s to 55 s a run, two runs a corner.
+The spec check took 937 s and the faults check 197 s; the analog
+configurations took 1 min for range_network and 4.5 min for tia_opamp,
+whose tia bench runs about 190 s a corner. Against R5 (573 s for the spec
+check) the cell, offset and startup benches run longer at the tolerances
+that resolve picoamperes and from power-on operating points (the cell
+records also run 3 ms past the step), and the tia bench sweeps the common
+mode in 0.1 V steps with three bias blocks. The gmid bench runs in no row
+and is not run by signoff run.
 
 ## Pins
 
@@ -277,7 +289,17 @@ While designing, one bench at one corner is run with
 
     signoff sim signoff/doupatch.toml BENCH --corner tt -j 1
 
-Testbenches are plain ngspice decks in `benches/`. Three benches are Tcl
+Testbenches are plain ngspice decks in `benches/`. The channel decks include
+benches/channel.spice, which places the channel on the board of
+benches/board.spice (sources, electrode, load, and the start of both resistor
+chains at the hold potential from benches/chain.spice); the three loop decks
+include benches/channel_open.spice, a copy of the channel with its loop
+opened at tia_opamp's output, which `make unit` compares line for line with
+ip/doupatch.spice. The thresholds of every live check stand once, with their
+reasons, in benches/live.spice. The block decks bias each op-amp from its own
+instance of the bias block (benches/opamp_bias.spice), and the deck of any
+figure that rests on microvolts at `out` runs at reltol 1e-6, vntol 1e-10,
+abstol 1e-16 and gmin 1e-15 from a power-on transient. Three benches are Tcl
 commands that write their own decks: benches/noise.tcl runs ngspice with
 `-D enable_noisy_r`, because the kit's res_xhigh_po body makes no noise
 without it and no other bench may set it, benches/dnoise.tcl checks the
@@ -361,7 +383,9 @@ The channel's gain is the gain vector where the deck writes one, else
 onoise/inoise, and it must be finite and positive at every point of the band.
 A written gain must agree with onoise/inoise within 2 % wherever that ratio is
 finite and positive, or the ac and noise analyses ran at different operating
-points and the run fails. The kit can give a device a negative noise power,
+points and the run fails; a file in which that ratio is finite and positive
+at no point of the band fails too, because the check would run nowhere. The
+deck's gain is that of out - vref. The kit can give a device a negative noise power,
 which ngspice writes as a negative or nan density. So only leaf contributions
 are summed (a device's own total is left out wherever its parts are listed), a
 negative or nan leaf counts as zero at that point, and the input-referred
@@ -393,7 +417,8 @@ share, and a line saying so.
 | in_flicker_fa2 | fA^2 | Sf of the fit, the 1/f density at 1 Hz in fA^2/Hz |
 | in_fit_rms_pa | pA | rms of the fitted S over the band, sqrt(Sw (f2 - f1) + Sf ln(f2/f1)) |
 | share_tia_pa, share_range_pa, share_diffamp_pa, share_bias_pa, share_other_pa | pA | rms of each block's leaves over the band |
-| dropped_contributions | | leaves that were negative or nan somewhere in the band |
+| dropped_contributions | | leaves that were negative or nan somewhere in the band, with a line giving how many band values were dropped |
+| gain_unchecked_points | | band points where onoise/inoise is nan or not positive, so the gain check could not be made there; a line lists their frequencies |
 
 On the extracted core at tt the fit gives Sw = 2120 fA^2/Hz and Sf = 1.12e5
 fA^2, and in_fit_rms_pa is 3.40 pA against 3.37 pA integrated. The channel's
