@@ -378,10 +378,11 @@ for each block alone on its own bench, biased from the bias block.
 Figures beyond the rows
 -----------------------
 
-These come from ``make sweep`` on the circuit of run R5 (started on commit
-33714f5, with the noise and overload sweeps rerun alone as doc/sweeps
-describes), on the extracted core at the three corners, unless marked. Every
-result file is under doc/sweeps with the command that made it.
+These come from ``make sweep`` on the circuit of run R9 (the loop, gm,
+noise and clamp sweeps on commit 97cf7f7, the usable current and overload
+sweeps on commit 8645fb1, as doc/sweeps describes), on the extracted core at
+the three corners, unless marked. Every result file is under doc/sweeps with
+the command that made it.
 
 Stability over the whole command range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -412,10 +413,13 @@ review, DR7).
 Input-pair gm
 ~~~~~~~~~~~~~
 
-In 10 mV steps of common mode, tia_opamp's summed gm stays within 4.80 % of
-its mid-supply value at tt (worst at 1.11 V), 5.15 % at ss_cold and 4.18 % at
-ff_hot. The peak near 1.1 V to 1.2 V is the handover from the PMOS to the
-NMOS pair, which completes below vref - 0.2 V at every corner.
+In 10 mV steps of common mode, with the bias block's current at each corner,
+tia_opamp's summed gm stays within 4.81 % of its mid-supply value at tt
+(worst at 1.11 V), 3.08 % at ss_cold and 8.38 % at ff_hot. The peak near
+1.1 V to 1.2 V is the handover from the PMOS to the NMOS pair, which
+completes below vref - 0.2 V at every corner; it grows with the bias
+current, which the block spreads from 7.4 uA at ss_cold to 15.0 uA at
+ff_hot.
 
 Noise against the command
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -461,9 +465,9 @@ Full scale of +-100 nA on the 10 Mohm range is reachable only near vref.
      - ss_cold
      - ff_hot
    * - 10 Mohm, 0.3 V
-     - +30.0 / -301 nA
+     - +30.4 / -301 nA
      - +26.3 / -236 nA
-     - +35.7 / -388 nA
+     - +35.4 / -388 nA
    * - 10 Mohm, vref
      - +165 / -166 nA
      - +131 / -131 nA

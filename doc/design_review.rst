@@ -3,7 +3,9 @@ Design review
 
 Three readings of the plan against the specification, by readers who had only
 those documents and who worked concrete cases by reading the plan and the
-kit's model files, without simulation, found the faults below.
+kit's model files, without simulation, found the faults below. A fourth
+round measured the landed channel against its own benches with short
+simulations (DR28 to DR34 and the bench findings BF5 to BF9).
 Each is listed with its failing case, its severity, the fix that went in, and
 the test or run that covers it, with its status. A status names the run that
 set it. "Open" means that the test or run has not been made yet, and the

@@ -54,14 +54,13 @@ sweep_noise (``benches/noise.tcl``)
     the noise bench and its Python measurement, 10 Mohm range, with
     vclamp at 0.3 V, vref and vdd - 0.3 V. The bench takes the vclamp
     source's value from ``$SIGNOFF_VCLAMP`` when a row sets it; without
-    it the deck is CI's noise bench. The sweep ran before the bench's ac and
-    noise analyses were put on one frequency grid (stop at 10 kHz instead of
-    6 kHz), which moved CI's noise at tt from 3.3705 pA to 3.369 pA. The row
-    holds the locked 6 pA.
+    it the deck is CI's noise bench, with the noise read at out - vref.
+    The row holds the locked 6 pA.
 sweep_current (``benches/sweep_current.sp``)
     usable current (DR9) at vclamp 0.3 V, vref - 0.6 V, vref,
-    vref + 0.6 V and vdd - 0.3 V, both ranges. From the operating point at
-    zero current the input current ramps in 4 ms to 1.2 times the room to
+    vref + 0.6 V and vdd - 0.3 V, both ranges, at reltol 1e-6, vntol 1e-10,
+    abstol 1e-16 and gmin 1e-15, every operating point from a power-on
+    transient. From the operating point at zero current the input current ramps in 4 ms to 1.2 times the room to
     the rail over 0.85 of the nominal Rf, once each way. ipos_na and
     ineg_na are the currents at which ``in`` has moved 1 mV from its
     zero-current value. iout_pos_na and iout_neg_na are the currents at
@@ -88,7 +87,9 @@ sweep_overload (``benches/sweep_overload.sp``)
     steps through the 1 kohm source with 1 us edges from vref to 0.3 V
     (command=0.3) or to vdd - 0.3 V (command=vdd-0.3) at 20 us, holds
     there for 1 ms, which saturates the TIA, and returns to vref at
-    1021 us. The transient runs to 1271 us with a maximum step of 20 ns
+    1021 us. The transient runs at the same resolving tolerances as the
+    current sweep and reads out - vref at the pins. It runs to 1271 us with
+    a maximum step of 20 ns
     throughout, because larger steps under ngbehavior=hsa can throw the
     chain's inner nodes to a false state kilovolts off when tia_out swings
     across its range. in_recovery_us is the time from the release edge
@@ -120,7 +121,9 @@ SWEEPS="sweep_gm sweep_noise sweep_clamp sweep_loop" SWEEP_JOBS=3`` on
 commit 97cf7f7, after the benches were made to measure the channel as it
 runs (real bias, out - vref, checks on every chain node); later commits
 change none of those benches or blocks. The usable current and overload
-sweeps come from @CURRENT@. The loop, gm and clamp sweeps ran without a
+sweeps come from one ``make sweep SWEEPS="sweep_overload sweep_current"
+SWEEP_JOBS=3`` a corner, run side by side on three clones of commit 8645fb1,
+after those two benches moved to the resolving tolerances. The loop, gm and clamp sweeps ran without a
 failed simulation and missed no limit row. The noise sweep failed at
 vclamp = 0.3 V at every corner and is kept here as it failed.
 
@@ -169,7 +172,9 @@ dynamic gmin stepping first, run once at tt outside make sweep and not kept,
 read 3.25 pA at 0.3 V and failed the same way at vdd - 0.3 V, so the deck
 keeps its source stepping, with which CI's noise row converges at vref.
 
-Usable current (nA), into ``in`` and out of it, before ``in`` moves 1 mV;
+Usable current (nA), into ``in`` and out of it, before ``in`` moves 1 mV
+(at 10 Mohm and 0.3 V good to about 1 %, because ``in`` moves unevenly once
+tia_out clips);
 in brackets the current before ``out`` leaves its straight line by 1 mV,
 where it differs by more than 2 %:
 
@@ -183,12 +188,12 @@ where it differs by more than 2 %:
      - vdd - 0.3 V
    * - tt
      - 10 Mohm
-     - +30.0 / -301 (-163)
+     - +30.4 / -301 (-163)
      - +165 / -166 (-133)
      - +300 (+165) / -31.0
    * - tt
      - 1 Mohm
-     - +303 / -2998 (-1245)
+     - +303 / -2998 (-1249)
      - +1648 / -1653 (-759)
      - +2995 (+950) / -308
    * - ss_cold
@@ -203,7 +208,7 @@ where it differs by more than 2 %:
      - +2345 (+709) / -267
    * - ff_hot
      - 10 Mohm
-     - +35.7 / -388 (-205)
+     - +35.4 / -388 (-205)
      - +212 / -213 (-190)
      - +388 (+211) / -36.5
    * - ff_hot

@@ -1,6 +1,6 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_overload --corner ss_cold -j 6, on ef4a041-dirty, exit 0 after 197 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_overload --corner ss_cold -j 3, on 8645fb1, exit 0 after 437 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the release of a 1 ms command at 0.3 V or vdd - 0.3 V back to vref until in stays within 1 mV of its value before the step, electrode in the bath (10 Mohm to vref, 4 pF), 10 Mohm range | no limit | 20.998 | us | ss_cold command=0.3 | 20.998 | 21.885 | measured on the schematic (stretch) |
-| time from the same release until out stays within 100 uV of its final value | no limit | 73.676 | us | ss_cold command=0.3 | 73.676 | 74.567 | measured on the schematic (stretch) |
+| time from the release of a 1 ms command at 0.3 V or vdd - 0.3 V back to vref until in stays within 1 mV of its value before the step, electrode in the bath (10 Mohm to vref, 4 pF), 10 Mohm range | no limit | 20.997 | us | ss_cold command=0.3 | 20.997 | 21.884 | measured on the schematic (stretch) |
+| time from the same release until out stays within 100 uV of its final value | no limit | 73.677 | us | ss_cold command=0.3 | 73.677 | 74.564 | measured on the schematic (stretch) |

@@ -1,6 +1,6 @@
-made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_overload --corner tt -j 6, on e8e4f1f-dirty, exit 0 after 249 s
+made by: make sweep, that is signoff sim sweeps/sweep.toml sweep_overload --corner tt -j 3, on 8645fb1, exit 0 after 390 s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the release of a 1 ms command at 0.3 V or vdd - 0.3 V back to vref until in stays within 1 mV of its value before the step, electrode in the bath (10 Mohm to vref, 4 pF), 10 Mohm range | no limit | 19.955 | us | tt command=0.3 | 19.955 | 21.325 | measured on the schematic (stretch) |
-| time from the same release until out stays within 100 uV of its final value | no limit | 61.173 | us | tt command=0.3 | 61.173 | 62.588 | measured on the schematic (stretch) |
+| time from the release of a 1 ms command at 0.3 V or vdd - 0.3 V back to vref until in stays within 1 mV of its value before the step, electrode in the bath (10 Mohm to vref, 4 pF), 10 Mohm range | no limit | 19.955 | us | tt command=0.3 | 19.955 | 21.323 | measured on the schematic (stretch) |
+| time from the same release until out stays within 100 uV of its final value | no limit | 61.193 | us | tt command=0.3 | 61.193 | 62.566 | measured on the schematic (stretch) |
