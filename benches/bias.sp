@@ -83,7 +83,7 @@ foreach rsel 0 1
     if hold > 0.05 or abs($runs / (10e6 - 9e6 * (1 - $rsel)) - 1) > 0.3
       set alive = 0
     end
-    if sink < 5 or sink > 20
+    if sink < sink_min_ua or sink > sink_max_ua
       set alive = 0
       echo "bias sink $&sink uA outside 5 to 20 uA at vclamp $vcl"
     end

@@ -35,7 +35,7 @@ if abs($offset) > 20
   set alive = 0
   echo "dcmrr: output $offset mV off vref at vclamp = vref"
 end
-if $sink < 5 or $sink > 20
+if $sink < sink_min_ua or $sink > sink_max_ua
   set alive = 0
   echo "dcmrr: bias sink $sink uA outside 5 to 20 uA at vclamp = vref"
 end
@@ -86,7 +86,7 @@ repeat $npoint
     set alive = 0
     echo "dcmrr: amplifier dead or clipped at vclamp $vset V"
   end
-  if $sink < 5 or $sink > 20
+  if $sink < sink_min_ua or $sink > sink_max_ua
     set alive = 0
     echo "dcmrr: bias sink $sink uA outside 5 to 20 uA at vclamp $vset V"
   end

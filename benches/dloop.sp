@@ -43,7 +43,7 @@ set sink = "$&sink"
 set sinkl = "$&sinkl"
 echo "bias sinks: closed loop $sink uA, open loop $sinkl uA"
 set alive = 1
-if $sink < 5 or $sink > 20 or $sinkl < 5 or $sinkl > 20
+if $sink < sink_min_ua or $sink > sink_max_ua or $sinkl < sink_min_ua or $sinkl > sink_max_ua
   set alive = 0
 end
 let vout_v = v(out)

@@ -87,7 +87,7 @@ end
 let sink = i(vsense)*1e6
 let sinkf = i(vsensef)*1e6
 echo "dnoise: bias sinks diffamp $&sink uA, follower $&sinkf uA"
-if sink < 5 or sink > 20 or sinkf < 5 or sinkf > 20
+if sink < sink_min_ua or sink > sink_max_ua or sinkf < sink_min_ua or sinkf > sink_max_ua
   set alive = 0
   echo "dnoise: a bias sink outside 5 to 20 uA"
 end

@@ -50,7 +50,7 @@ if ptailv < vddc/2
   set alive = 0
 end
 set biased = 1
-if sink < 5 or sink > 20
+if sink < sink_min_ua or sink > sink_max_ua
   set biased = 0
 end
 ac lin 1 200k 200k

@@ -59,7 +59,7 @@ if abs(v(out) - v(inp)) > 0.02
   echo "gmid bench: follower does not follow at vcm 0.5 V"
 end
 let sink = i(vsense)*1e6
-if sink < 5 or sink > 20
+if sink < sink_min_ua or sink > sink_max_ua
   set alive = 0
   echo "gmid bench: bias sink $&sink uA outside 5 to 20 uA at vcm 0.5 V"
 end
@@ -77,7 +77,7 @@ if abs(v(out) - v(inp)) > 0.02
   echo "gmid bench: follower does not follow at vcm vdd - 0.5 V"
 end
 let sink = i(vsense)*1e6
-if sink < 5 or sink > 20
+if sink < sink_min_ua or sink > sink_max_ua
   set alive = 0
   echo "gmid bench: bias sink $&sink uA outside 5 to 20 uA at vcm vdd - 0.5 V"
 end

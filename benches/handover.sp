@@ -40,7 +40,7 @@ let ptailmin = vecmin(v(xdut.ptail))
 meas dc half when frac=0.5 rise=1
 meas dc done when frac=0.9 rise=1
 echo "bias sink $&ibiaslo A to $&ibiashi A"
-if ibiaslo > 5e-6 and ibiashi < 20e-6 and follow < 5e-3 and ptailmin > 0.5 and first < 0.1 and full > 20e-6
+if ibiaslo > sink_min_ua*1e-6 and ibiashi < sink_max_ua*1e-6 and follow < 5e-3 and ptailmin > 0.5 and first < 0.1 and full > 20e-6
   let margin = 1000*(vrefc - 0.2 - done)
   echo "handover_v = $&half"
   echo "handover_done_v = $&done"

@@ -4,6 +4,11 @@
 * schematic; where it does not (tia_opamp's own), this one is simulated
 .include $ROOT/ip/bias.spice
 
+* sink bounds of the live checks, in uA
+.include $ROOT/benches/live.spice
+.csparam sink_min_ua = {live_sink_min*1e6}
+.csparam sink_max_ua = {live_sink_max*1e6}
+
 * ibias_tia sink
 .subckt bias_tia vdd vss ibias
 xbias vdd vss ibias spare bias

@@ -171,7 +171,7 @@ foreach vc $points
     set live = 0
     echo "error: bias dead at vcm $vc V, vdd - ibias $&biasv V, idd $&iddv uA"
   end
-  if sinkv < 5 or sinkv > 20
+  if sinkv < sink_min_ua or sinkv > sink_max_ua
     set live = 0
     echo "error: bias sink outside 5 to 20 uA at vcm $vc V, $&sinkv uA"
   end
@@ -238,7 +238,7 @@ if abs(outcmv) > 50
   set alive = 0
   echo "error: cin copy off mid supply, outc - vmid $&outcmv mV"
 end
-if sinkc < 5 or sinkc > 20 or sinks < 5 or sinks > 20
+if sinkc < sink_min_ua or sinkc > sink_max_ua or sinks < sink_min_ua or sinks > sink_max_ua
   set alive = 0
   echo "error: bias sink outside 5 to 20 uA at mid supply, cin $&sinkc uA, swing $&sinks uA"
 end
